@@ -2,13 +2,14 @@ thrumboot bootswitch: on-resistance and gate drive over the input range
 
 .include ip/bootswitch.spice
 
-xsw vdd 0 trk trkb in out bootswitch
+xsw vdd 0 trk in out bootswitch
+.include benches/wireloads.spice
+xwires 0 xsw.gate xsw.boot_top xsw.boot_bot bootswitch_wires
 
 vdd vdd 0 {vdd}
 
-* clean phases, trkb leads trk by 1 ns at both edges, track for 2 us in every 4 us
+* clean phase, track for 2 us in every 4 us
 vtrk trk 0 pulse(0 {vdd} 1.001u 0.5n 0.5n 1.998u 4u)
-vtrkb trkb 0 pulse({vdd} 0 1u 0.5n 0.5n 2.0u 4u)
 
 * input levels 0.2 to 1.0 V, one per period, changed in hold
 * out sits 5 mV above the input, so the switch current gives its resistance

@@ -1,8 +1,8 @@
 * bootswitch: bootstrapped sampling switch
 
-* trkb is not used inside: every hold-side device waits on one of two local
-* inverses of trk, which order the edges inside the switch
-.subckt bootswitch vdd vss trk trkb in out
+* every hold-side device waits on one of two local inverses of trk, which
+* order the edges inside the switch
+.subckt bootswitch vdd vss trk in out
 
 * main switch
 * 1.5 um is the widest that keeps its overlap under 1 fF for the feedthrough
@@ -66,8 +66,4 @@ xtrk_n_n trk_n trk trk_n_low vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xtrk_n_r trk_n_low vdd vss vss sg13_lv_nmos w=0.15u l=4u ng=1
 xtrk_n_load vss trk_n vss vss sg13_lv_nmos w=1u l=1u ng=1
 
-* estimated wire loads
-cw_gate gate vss 1.5f
-cw_boot_top boot_top vss 4f
-cw_boot_bot boot_bot vss 3f
 .ends bootswitch

@@ -1,10 +1,10 @@
 * core: two bootstrapped switches, bottom-plate switches and hold capacitors
 
-.subckt core vdd vss trk trkb bot inp inn outp outn
+.subckt core vdd vss trk bot inp inn outp outn
 
 * main switches
-xswp vdd vss trk trkb inp outp bootswitch
-xswn vdd vss trk trkb inn outn bootswitch
+xswp vdd vss trk inp outp bootswitch
+xswn vdd vss trk inn outn bootswitch
 
 * bottom-plate switches
 * wide, so the hold-capacitor current of a full-scale step at the start of
@@ -23,9 +23,4 @@ xchn2 outn botn cap_cmim w=16.28u l=16.28u
 xchn3 outn botn cap_cmim w=16.28u l=16.28u
 xchn4 outn botn cap_cmim w=16.28u l=16.28u
 
-* estimated wire loads
-cw_outp outp vss 6f
-cw_outn outn vss 6f
-cw_botp botp vss 6f
-cw_botn botn vss 6f
 .ends core

@@ -2,7 +2,7 @@
 
 .subckt thrumboot vdd vss en clk inp inn outp outn
 xclk vdd vss en clk trk trkb bot clkgen
-xcore vdd vss trk trkb bot inp inn outp outn core
+xcore vdd vss trk bot inp inn outp outn core
 
 * estimated wire loads
 * the phase lines run about 60 um from clkgen across the core, at about 0.1 fF/um

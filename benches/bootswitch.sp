@@ -17,7 +17,7 @@ vin in 0 pwl(0 0.2 4u 0.2 4.01u 0.4 8u 0.4 8.01u 0.6 12u 0.6 12.01u 0.8 16u 0.8 
 vout out 0 pwl(0 0.205 4u 0.205 4.01u 0.405 8u 0.405 8.01u 0.605 12u 0.605 12.01u 0.805 16u 0.805 16.01u 1.005)
 
 .control
-save in out vout#branch xsw.gate xsw.boot_top xsw.boot_bot
+save in out vdd vout#branch vdd#branch xsw.gate xsw.boot_top xsw.boot_bot xsw.boost_gate
 tran 10n 20u
 
 * end of each track at 2.9 us + 4 us k, after the first period has charged C_B
@@ -25,6 +25,8 @@ let levels = 5
 let ron = vector(levels)
 let vgs = vector(levels)
 let vcb = vector(levels)
+let energy = vector(levels)
+let supply = -v(vdd)*vdd#branch
 let k = 0
 while k < levels
   let tend = 2.9e-6 + 4e-6*k
@@ -36,7 +38,13 @@ while k < levels
   meas tran gate find v(xsw.gate) at=$&tend
   let drop = v(xsw.boot_top) - v(xsw.boot_bot)
   meas tran plate find drop at=$&thold
-  if current > 1e8 | gate > 1e8 | plate > 1e8
+
+  * supply energy of the hold edge at 3 us + 4 us k
+  let tedge = 2.99e-6 + 4e-6*k
+  let tsettled = 3.5e-6 + 4e-6*k
+  let edge = 1e9
+  meas tran edge integ supply from=$&tedge to=$&tsettled
+  if current > 1e8 | gate > 1e8 | plate > 1e8 | edge > 1e8
     echo "bootswitch: a measure failed in period $&k"
     quit 1
   end
@@ -50,7 +58,9 @@ while k < levels
   let ron[k] = resistance
   let vgs[k] = overdrive
   let vcb[k] = plate
-  echo "level $&level V: ron $&resistance ohm, gate-source $&overdrive V, C_B before track $&plate V"
+  let energy[k] = edge*1e12
+  let edge_pj = edge*1e12
+  echo "level $&level V: ron $&resistance ohm, gate-source $&overdrive V, C_B before track $&plate V, hold edge $&edge_pj pJ"
   let k = k + 1
 end
 
@@ -58,10 +68,17 @@ let ron_min = vecmin(ron)
 let ron_max = vecmax(ron)
 let vgs_min = vecmin(vgs)
 let vcb_min = vecmin(vcb)
+let edge_energy = vecmax(energy)
+
+* boost gate after the first period, when C_B is charged
+let settled = time gt 4e-6
+let boost_low = vecmin(v(xsw.boost_gate) + 10*(1 - settled))
 echo "ron_min_ohm = $&ron_min"
 echo "ron_max_ohm = $&ron_max"
 echo "vgs_min_v = $&vgs_min"
 echo "vcb_min_v = $&vcb_min"
+echo "edge_energy_pj = $&edge_energy"
+echo "boost_gate_min_v = $&boost_low"
 quit 0
 .endc
 

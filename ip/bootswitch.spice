@@ -20,19 +20,25 @@ xcharge boot_top gate vdd boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1
 * lower plate to ground in hold
 * held until the gate has drawn its charge from C_B, so that the charge does
 * not pull the floating lower plate below ground
-xreset boot_bot trk_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xreset boot_bot trk_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * lower plate to the input in track
 * the gate rides on the lower plate, so this long device paces the gate rise
 * slower than the hold node follows the input, which keeps the main switch's
 * gate-drain voltage under vdd after a full-scale step
-xinput in gate boot_bot vss sg13_lv_nmos w=0.15u l=3u ng=1
+xinput in gate boot_bot vss sg13_lv_nmos w=0.15u l=5u ng=1
 
 * boost switch and its gate
 * strong, so the gate follows boot_top down at the hold edge and xinput never
 * sees more than C_B's voltage
 xboost gate boost_gate boot_top boot_top sg13_lv_pmos w=1u l=0.13u ng=1
 xrelease boost_gate gate boot_top boot_top sg13_lv_pmos w=0.15u l=0.13u ng=1
+* lifts the boost gate to vdd once trk and mid are both low, so xboost is off
+* when boot_top is back at vdd and the charger never feeds the gate pull-down
+* through it; trk opens the pair at once at the track edge, and mid closes it
+* only after the gate pull-down has begun, so it never fights xfollow_gate
+xrelease_trk release trk vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+xrelease_mid boost_gate mid release vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xfollow_trk boost_gate trk boot_bot vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * passes the full input to boost_gate, which xfollow_trk stops near vdd - Vth
 xfollow_gate boost_gate gate boot_bot vss sg13_lv_nmos w=0.15u l=0.13u ng=1

@@ -20,7 +20,7 @@ xcharge boot_top gate vdd boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1
 * lower plate to ground in hold
 * held until the gate has drawn its charge from C_B, so that the charge does
 * not pull the floating lower plate below ground
-xreset boot_bot trk_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xreset boot_bot trk_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * lower plate to the input in track
 * the gate rides on the lower plate, so this long device paces the gate rise

@@ -51,9 +51,11 @@ xnd stack d vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 
 * the long pmos is a resistor at vdd with its gate on vss, so its channel stays
 * formed and the input edge cannot kick the output through it
+* it is twice as wide and long as the resistance needs, because at minimum width
+* the input edge kicked mid 40 mV above vdd through the switching pmos
 * the pmos gate capacitor holds the output when the input edge injects charge
 .subckt clkgen_delay in out vdd vss plength=1u
-xr mid vss vdd vdd sg13_lv_pmos w=0.15u l={plength} ng=1
+xr mid vss vdd vdd sg13_lv_pmos w=0.3u l={2*plength} ng=1
 xp out in mid vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
 xn out in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xload vdd out vdd vdd sg13_lv_pmos w=1u l=1u ng=1
@@ -66,7 +68,7 @@ xgate clk en gaten vdd vss clkgen_nand2
 xgbuf gaten gate vdd vss clkgen_inv
 
 * sampling delay
-* bot leads trk by 1.5 ns at fast and 2.9 ns at slow, inside the 1 to 10 ns window
+* bot leads trk by 1.4 ns at fast and 2.8 ns at slow, inside the 1 to 10 ns window
 xd1a gate d1a vdd vss clkgen_delay plength=1u
 xd1b d1a gate_late vdd vss clkgen_delay plength=0.5u
 
@@ -88,7 +90,7 @@ xtrkbd_hold vss trkbd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xtrkbbuf2 trkbd trkb vdd vss clkgen_inv wn=0.15u wp=0.4u
 
 * bot guard delay
-* 3.7 ns at fast, above the 2 ns floor
+* 2.8 ns at fast, above the 2 ns floor
 xd2a trk d2a vdd vss clkgen_delay plength=2.5u
 xd2b d2a trk_late vdd vss clkgen_delay plength=0.5u
 

@@ -62,3 +62,65 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Minor
      - reltol 1e-4 in every run, no forced global step, a recorded convergence run.
      - [spice] options in signoff/thrumboot.toml, ``make converge``, CI time.
+
+The landed first cut was then read as netlists and waveforms, and the plan for the drawn core and the model was reviewed again by a reviewer who had no part in it. The findings below were fixed in the design or the plan without easing a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At slow every hold edge drew about 55 uW for 30 ns (1.8 pJ a sample), because the boost PMOS stayed on while the charger and the gate pull-down conducted. Power read 0.465 uW at slow.
+     - Serious
+     - The boost gate is lifted to vdd from the clock phase (xrelease_trk and xrelease_mid in series), so no series path from vdd to vss exists at the hold edge.
+     - bootswitch bench (edge_energy_pj, boost_gate_min_v) and power bench at every corner.
+   * - R12
+     - Runs beyond the benches stopped with 'timestep too small' at the comparator fixture's bias node, and one stress case found no operating point.
+     - Serious
+     - Fixture bias that does not stall the solver, and transients that converge at their operating point or start from complete initial conditions.
+     - ``make crossings`` (runs/crossings.txt), which also runs the sfdr bench.
+   * - R13
+     - Probes through the thrumboot wrapper (xdut.xcore...) are not renamed to the extracted core's flat nets, so the startup bench and the stress scan would find nothing once the core has a layout.
+     - Serious
+     - Benches that probe or set inner nets instantiate clkgen and core at deck level. The stress scan accepts hierarchical and flat names and compares its device count with the schematic's.
+     - startup and stress benches on the extracted core, tests/stress.test.
+   * - R14
+     - A patch to the bootswitch schematic alone never reaches the extracted core that every row simulates.
+     - Serious
+     - The protection-device fault patches the layout script and the schematic together and rebuilds the layout.
+     - Open: the circuit faults are not built yet (signoff/pending).
+   * - R15
+     - Bottom-plate timing from the late phase fails no specification row, and signoff runs only benches that some row uses.
+     - Serious
+     - Rows of the project's own on the clkgen bench (guard times and edges, signed) and on the bootswitch bench (gate drive, hold-edge energy).
+     - clkgen and bootswitch rows in signoff/thrumboot.toml. The late-bot fault itself is open (signoff/pending).
+   * - R16
+     - Switch nets that fall with the signal after cut-off couple onto the hold nodes, and a floorplan in which both switches face the same side turns that into offset.
+     - Serious
+     - Array P N P N over N P N P, C_B on the far side of each switch, a vss shield between switch and array, and a budget of 0.3 fF a hold node matched within 0.05 fF.
+     - coupling figures of the core bench (signoff/core.toml), from tcl/coupling.tcl on the extracted netlist.
+   * - R17
+     - A Ron table from an operating point reads 12 kohm to 21 Mohm, because C_B holds no charge in DC.
+     - Serious
+     - The model's track time constant comes from transients with real clocks, and a recorded run separates static from dynamic spurs before agreement is judged.
+     - Open: the model bench is not built yet (signoff/pending).
+   * - R18
+     - 40 mV over vdd at tt on clkgen nodes, 29 mV at fast in the core, with layout coupling still to come.
+     - Minor
+     - Dips and overshoots removed at their source (edge rates, order, sizes). The target is at most 25 mV at every corner and crossing.
+     - stress bench at every corner, ``make crossings``. The target is missed; the attempts and the best figure are in doc/failures.rst.
+   * - R19
+     - LVS refuses ideal capacitors, so schematic-only runs lose the estimated wire loads once they leave the drawn blocks.
+     - Minor
+     - benches/wireloads.spice holds them for schematic-only runs. Every figure names the netlist it came from.
+     - bootswitch bench.
+   * - R20
+     - Neither the extraction nor the device models carry the n-well capacitance on the top plate of C_B, so the gate drive at slow is optimistic.
+     - Minor
+     - A bench-level estimate of that well capacitance from the kit's junction figures.
+     - bootswitch bench (vgs_min_v, ron_max_ohm).

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure seen in simulation of the schematic while the first cut was built, with its cause and the fix that went in. Figures name the bench and corner that showed them.
+Each entry is a failure seen in simulation while the design was built, with its cause and the fix that went in. Figures name the bench and corner that showed them.
 
 Clock generator
 ---------------
@@ -17,6 +17,9 @@ Solver stall on the clock input
 
 Floating nodes kicked past the rails
    Internal stack nodes of the gates (oai21 low and mid, nand2 mid, nor2 mid) and the small buffer outputs trkd, trkbd, req and window swung 60 to 120 mV beyond the rails on neighbouring edges, at tt and slow (stress bench). Each such node now has a MOS gate capacitor, a PMOS to vdd where the node dips and an NMOS to vss where it overshoots, and the trkb output stage was made smaller because trkb drives only its wire.
+
+Delay stage kicked by its input edge
+   The input edge of each delay stage kicked the node between the long PMOS resistor and the switching PMOS 40 mV above vdd at tt (stress bench, xd1a). Swapping the two devices, so that the switching PMOS sits at vdd, made it worse (87 mV on the node between them). The resistor is now twice as wide and twice as long, which keeps its resistance and gives the inner node enough junction capacitance to hold it. trk falling to bot rising dropped from 3.7 to 2.8 ns at fast (clkgen bench), still above the 2 ns floor.
 
 Bootstrapped switch
 -------------------
@@ -38,6 +41,18 @@ C_B drained at the start of track
 
 mid and the fast inverse kicked past the rails
    With the pull-down path open in track, mid and the fast inverse output were kicked 70 mV past the rails at the track edges (stress bench, tt and slow). Both now carry a MOS gate capacitor.
+
+Crowbar at the hold edge
+   After trk fell, the boost PMOS xboost stayed on, because its release xrelease is gated by the falling gate while boot_top falls with it. For about 30 ns vdd drove xcharge, xboost, xprotect, xdischarge and xreset in series. The bootswitch bench read 0.90 pJ a hold edge at slow (0.13 pJ at tt), boost_gate fell to -0.26 V, and the power bench read 0.48 uW at slow against 0.12 uW at tt. The boost gate is now also lifted to vdd from the clock phase, through two PMOS devices in series (xrelease_trk gated by trk, xrelease_mid gated by mid). With boost_gate at vdd, xboost is off whenever boot_top is at or below vdd, so the charger can no longer feed the gate pull-down. The hold edge now costs 0.06 to 0.13 pJ at every corner and power is 0.06 uW at slow (bootswitch and power benches).
+
+Phase release fighting the input path
+   The first release device was one PMOS from vdd gated by trk. At the hold edge it fought xfollow_gate, which still connects boost_gate to boot_bot until the gate falls, and lifted boot_bot, boot_top and the gate by 0.35 V. The main switch then saw 1.40 V gate to drain at tt (stress bench). Gated by mid instead, it turned on only once the gate pull-down had begun, but it stayed on into the next track phase until the clamp raised mid, held boost_gate near 0.9 V and delayed the gate rise by 4 ns while boot_top rose 50 mV above vdd. The series pair opens at once on trk at the track edge and closes on mid at the hold edge, which avoids both.
+
+Gate rise paced by wiring
+   With the estimated wire loads moved out of the bootswitch schematic (the extracted layout carries the real ones), the lower plate charged faster through the 3 um xinput, the gate outran the hold node after a full-scale step, and the main switch saw 1.17 V gate to source at slow in the power-up case (stress bench). xinput is now 5 um long, so the pacing no longer depends on wiring. Ron at slow rose from 1.30 to 1.41 kohm (bootswitch bench, without the n-well estimate).
+
+Lower plate dipping at the track edge
+   When trk rises, the gate draws its charge from C_B through xboost, and the matching current returns from vss through xreset into the lower plate. boot_bot dips 30 to 40 mV below ground, and xfollow_trk sees up to 37 mV over vdd from gate to source at fast (stress bench, schematic). The target for every device is at most 25 mV over vdd, against the specification's 50 mV. Three changes were tried. xreset at 2 um halved the dip at fast (23 mV) but doubled its own gate coupling, so the first hold edge after power-up, with a floating lower plate, reached 56 mV at slow. xfollow_trk at 0.15 um, to slow the gate rise, made the dip deeper at every corner (57 mV at fast), because the lower plate then met the gate's charge with less of it already delivered. Swapping the delay-stage devices in clkgen, tried for the same margin on the clock side, gave 87 mV. All three were undone. The best schematic figures are 32 mV at tt, 36 mV at slow and 37 mV at fast, inside the specification's limit and above the 25 mV target.
 
 Benches
 -------

@@ -1,8 +1,11 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit signoff converge clean
+.PHONY: sim test unit layout signoff converge crossings clean
 
 SIMDIR := build/signoff/thrumboot.sim
 
@@ -14,13 +17,23 @@ sim:
 	@cat $(SIMDIR).sfdr/spec/sfdr/tt/held.txt | tr '\n' ' '; echo
 	@cat $(SIMDIR).sfdr/spec/sfdr/tt/post.log
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
 
+# magic picks up stale cells from its working folder, so it starts in an empty one
+layout:
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	test -s build/layout/core.gds
+
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+
+crossings:
+	$(TCLSH) benches/crossings.tcl
 
 converge:
 	$(TCLSH) benches/converge.tcl

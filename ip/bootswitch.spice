@@ -10,9 +10,10 @@
 xmain in gate out vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * bootstrap capacitor
-* about 150 fF against 15 to 20 fF on the gate net, so that
-* (C_B VDD - Cp_g Vin)/(C_B + Cp) still leaves 0.93 V of drive at slow, -20 C and 1.0 V in
-xcb boot_top boot_bot cap_cmim w=10u l=10u
+* about 220 fF, ten times the 20 to 25 fF that the gate node carries with its
+* wiring and wells, so that (C_B VDD - Cp_g Vin)/(C_B + Cp) keeps the drive
+* above 0.85 V at slow, -20 C and 1.0 V in
+xcb boot_top boot_bot cap_cmim w=12u l=12u
 
 * charger, gated by the switch gate, well on boot_top so that it stays off in track
 xcharge boot_top gate vdd boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1

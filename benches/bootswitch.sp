@@ -4,7 +4,13 @@ thrumboot bootswitch: on-resistance and gate drive over the input range
 
 xsw vdd 0 trk in out bootswitch
 .include benches/wireloads.spice
-xwires 0 xsw.gate xsw.boot_top xsw.boot_bot bootswitch_wires
+xwires 0 xsw.gate xsw.boot_top xsw.boot_bot xsw.mid xsw.boost_gate bootswitch_wires
+
+* n-well of the PMOS devices on boot_top, which neither the device models nor
+* the extraction carry: the drawn well is 9.2 um2 with 12.5 um of edge, at
+* 0.07 fF/um2 and 0.47 fF/um, the kit's well-to-substrate junction figures at
+* zero bias
+cwell xsw.boot_top 0 6.5f
 
 vdd vdd 0 {vdd}
 

@@ -36,35 +36,46 @@ let low = 0.1*v(vdd)[0]
 let high = 0.9*v(vdd)[0]
 let failed = 0
 
-* guard times, sample at 15 us and track at 13 us
-let bot_to_trk = -1
-let trk_to_trkb = -1
-let trk_to_bot = -1
-let trkb_to_trk = -1
-meas tran bot_to_trk trig v(bot) val=$&half td=14.9u fall=1 targ v(trk) val=$&half td=14.9u fall=1
-meas tran trk_to_trkb trig v(trk) val=$&half td=14.9u fall=1 targ v(trkb) val=$&half td=14.9u rise=1
-meas tran trk_to_bot trig v(trk) val=$&half td=14.9u fall=1 targ v(bot) val=$&half td=14.9u rise=1
-meas tran trkb_to_trk trig v(trkb) val=$&half td=12.9u fall=1 targ v(trk) val=$&half td=12.9u rise=1
-if bot_to_trk <= 0 | trk_to_trkb <= 0 | trk_to_bot <= 0 | trkb_to_trk <= 0
-  echo "clkgen: a guard time failed or is out of order"
+* mid-swing crossings at the track edge (13 us) and the sampling edge (15 us),
+* each found on its own, so that an interval between edges in the wrong order
+* comes out negative
+let trk_rise = 1e9
+let trkb_fall = 1e9
+let bot_fall = 1e9
+let trk_fall = 1e9
+let trkb_rise = 1e9
+let bot_rise = 1e9
+meas tran trk_rise when v(trk)=$&half rise=1 td=12.9u
+meas tran trkb_fall when v(trkb)=$&half fall=1 td=12.9u
+meas tran bot_fall when v(bot)=$&half fall=1 td=14.9u
+meas tran trk_fall when v(trk)=$&half fall=1 td=14.9u
+meas tran trkb_rise when v(trkb)=$&half rise=1 td=14.9u
+meas tran bot_rise when v(bot)=$&half rise=1 td=14.9u
+compose crossings values $&trk_rise $&trkb_fall $&bot_fall $&trk_fall $&trkb_rise $&bot_rise
+if vecmax(crossings) > 1e8
+  echo "clkgen: a phase crossing was not found"
   let failed = 1
 end
 
 * 10-90% edges in the same period
-let edges = vector(6)*0 - 1
+let edges = vector(6)
 let k = 0
 foreach node trk trkb bot
-  let rise_time = -1
-  let fall_time = -1
-  meas tran rise_time trig v($node) val=$&low td=12.9u rise=1 targ v($node) val=$&high td=12.9u rise=1
-  meas tran fall_time trig v($node) val=$&high td=12.9u fall=1 targ v($node) val=$&low td=12.9u fall=1
-  let edges[k] = rise_time
-  let edges[k+1] = fall_time
+  let low_rise = 1e9
+  let high_rise = 1e9
+  let high_fall = 1e9
+  let low_fall = 1e9
+  meas tran low_rise when v($node)=$&low rise=1 td=12.9u
+  meas tran high_rise when v($node)=$&high rise=1 td=12.9u
+  meas tran high_fall when v($node)=$&high fall=1 td=12.9u
+  meas tran low_fall when v($node)=$&low fall=1 td=12.9u
+  if low_rise > 1e8 | high_rise > 1e8 | high_fall > 1e8 | low_fall > 1e8
+    echo "clkgen: an edge of $node was not found"
+    let failed = 1
+  end
+  let edges[k] = high_rise - low_rise
+  let edges[k+1] = low_fall - high_fall
   let k = k + 2
-end
-if vecmin(edges) <= 0
-  echo "clkgen: an edge time failed"
-  let failed = 1
 end
 let edge_ns = vecmax(edges)*1e9
 
@@ -103,10 +114,10 @@ let quiet = quiet and (vecmin(v(bot) + away) gt high)
 if failed > 0
   quit 1
 end
-let bot_to_trk_ns = bot_to_trk*1e9
-let trk_to_trkb_ns = trk_to_trkb*1e9
-let trk_to_bot_ns = trk_to_bot*1e9
-let trkb_to_trk_ns = trkb_to_trk*1e9
+let bot_to_trk_ns = (trk_fall - bot_fall)*1e9
+let trk_to_trkb_ns = (trkb_rise - trk_fall)*1e9
+let trk_to_bot_ns = (bot_rise - trk_fall)*1e9
+let trkb_to_trk_ns = (trk_rise - trkb_fall)*1e9
 let power_nw = power*1e9
 let leakage_nw = leakage*1e9
 echo "bot_to_trk_ns = $&bot_to_trk_ns"
@@ -116,9 +127,7 @@ echo "trkb_to_trk_ns = $&trkb_to_trk_ns"
 echo "edge_ns = $&edge_ns"
 echo "power_nw = $&power_nw"
 echo "leakage_nw = $&leakage_nw"
-let budget_ok = (bot_to_trk ge 1e-9) and (bot_to_trk le 10e-9) and (trk_to_bot ge 2e-9) and (edge_ns lt 1)
 echo "order_ok = $&order_ok"
-echo "budget_ok = $&budget_ok"
 echo "quiet_ok = $&quiet"
 quit 0
 .endc

@@ -4,11 +4,10 @@
 * tail mirror, 1:1 from the 2 uA bench bias
 xmb ibias ibias vss vss sg13_lv_nmos w=2u l=1u
 xmt tail ibias vss vss sg13_lv_nmos w=2u l=1u
-* bias line decoupling, as the comparator will have it; without it the
-* solver stalls on the bare 2 uA diode node at slow
+* bias line decoupling, as the comparator will have it
 cbias ibias vss 1p
 
-* input pair, as the comparator will have it
+* input pair
 xm1 d1 inp tail vss sg13_lv_nmos w=4u l=0.13u
 xm2 d2 inn tail vss sg13_lv_nmos w=4u l=0.13u
 

@@ -4,7 +4,11 @@ thrumboot function: held error over a dc staircase
 .include benches/comparator.spice
 .include benches/harness.spice
 
-vdd vdd 0 {vdd}
+xdut vdd 0 en clk inp inn outp outn thrumboot
+
+* vdd, and with it the comparator supply and bias, ramps from zero, so the
+* all-zero start of the uic run is a consistent initial state
+vdd vdd 0 pwl(0 0 10n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
 ven ens 0 pwl(0 0 20n 0 22n {vdd})
 
@@ -18,8 +22,8 @@ vinn inns 0 pwl(0 0.2 3.1u 0.2 3.102u 1.0 7.1u 1.0 7.102u 0.35 11.1u 0.35 11.102
 + 31.1u 0.85 31.102u 0.2 35.1u 0.2 35.102u 1.0)
 
 .control
-* from zero at power-up, because the hold nodes float in dc and the operating
-* point would need ngspice's transient fallback
+* from zero at power-up, because the hold nodes float in dc and an operating
+* point there is ill-conditioned
 tran 20n 40.2u uic
 let lsb = 1.6/1024
 let held = v(outp) - v(outn)

@@ -1,6 +1,6 @@
 thrumboot noise: sampled noise estimate from .noise on the track network
 
-.include ip/thrumboot.spice
+.include benches/toplevel.spice
 .include benches/comparator.spice
 .include benches/harness.spice
 
@@ -12,12 +12,12 @@ vinp inps 0 0.6 ac 1
 vinn inns 0 0.6
 
 * held differential as the comparator sees it after the lower plates return to ground
-ediff diff 0 value={v(outp) - v(xdut.xcore.botp) - v(outn) + v(xdut.xcore.botn)}
-etrack track 0 value={v(outp) - v(xdut.xcore.botp)}
+ediff diff 0 value={v(outp) - v(xcore.botp) - v(outn) + v(xcore.botn)}
+etrack track 0 value={v(outp) - v(xcore.botp)}
 
 * impedance probes for the switch resistances, zero except in their own ac run
 iprobe 0 outp dc 0 ac 0
-ibottom 0 xdut.xcore.botp dc 0 ac 0
+ibottom 0 xcore.botp dc 0 ac 0
 
 * operating temperature, read by the control block
 btemp celsius 0 v=temper
@@ -50,7 +50,7 @@ set ron = "$&ron"
 alter iprobe ac = 0
 alter ibottom ac = 1
 ac lin 1 1 1
-let rbottom = vecmax(mag(v(xdut.xcore.botp)))
+let rbottom = vecmax(mag(v(xcore.botp)))
 set rbottom = "$&rbottom"
 alter ibottom ac = 0
 alter vinp ac = 1

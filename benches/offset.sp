@@ -4,7 +4,11 @@ thrumboot offset: held differential at zero differential input
 .include benches/comparator.spice
 .include benches/harness.spice
 
-vdd vdd 0 {vdd}
+xdut vdd 0 en clk inp inn outp outn thrumboot
+
+* vdd, and with it the comparator supply and bias, ramps from zero, so the
+* all-zero start of the uic run is a consistent initial state
+vdd vdd 0 pwl(0 0 10n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
 ven ens 0 pwl(0 0 20n 0 22n {vdd})
 vinp inps 0 0.6
@@ -12,8 +16,8 @@ vinn inns 0 0.6
 
 .control
 save outp outn
-* some mismatch draws find no operating point for the idle latch in clkgen,
-* so the run starts from zero, as at power-up, and is read three clocks later
+* from zero at power-up, because the hold nodes float in dc and some mismatch
+* draws find no operating point; read three clocks later
 tran 20n 12.2u uic
 let held = v(outp) - v(outn)
 

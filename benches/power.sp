@@ -4,7 +4,11 @@ thrumboot power: average vdd power with a full-scale sine
 .include benches/comparator.spice
 .include benches/harness.spice
 
-vdd vdd 0 {vdd}
+xdut vdd 0 en clk inp inn outp outn thrumboot
+
+* vdd, and with it the comparator supply and bias, ramps from zero, so the
+* all-zero start of the uic run is a consistent initial state
+vdd vdd 0 pwl(0 0 10n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
 ven ens 0 pwl(0 0 20n 0 22n {vdd})
 vinp inps 0 sin(0.6 0.4 119.140625k 0 0 0)
@@ -12,8 +16,8 @@ vinn inns 0 sin(0.6 -0.4 119.140625k 0 0 0)
 
 .control
 save vdd vdd#branch
-* from zero at power-up, because the hold nodes float in dc and the operating
-* point would need ngspice's transient fallback
+* from zero at power-up, because the hold nodes float in dc and an operating
+* point there is ill-conditioned
 tran 20n 32.2u uic
 let supply = -v(vdd)*i(vdd)
 

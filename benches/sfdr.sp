@@ -4,7 +4,11 @@ thrumboot sfdr: full-scale sine at 61/128 fs, 3 warm-up and 128 strobed samples
 .include benches/comparator.spice
 .include benches/harness.spice
 
-vdd vdd 0 {vdd}
+xdut vdd 0 en clk inp inn outp outn thrumboot
+
+* vdd, and with it the comparator supply and bias, ramps from zero, so the
+* all-zero start of the uic run is a consistent initial state
+vdd vdd 0 pwl(0 0 10n {vdd})
 vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
 ven ens 0 pwl(0 0 20n 0 22n {vdd})
 
@@ -15,8 +19,8 @@ vinn inns 0 sin(0.6 -0.4 119.140625k 0 0 0)
 * the step is set for the strobed outputs; breakpoints take the clock edges
 .control
 save outp outn
-* from zero at power-up, because the hold nodes float in dc and the operating
-* point would need ngspice's transient fallback
+* from zero at power-up, because the hold nodes float in dc and an operating
+* point there is ill-conditioned
 tran 50n 526u uic
 let held = v(outp) - v(outn)
 shell rm -f held.txt

@@ -1,6 +1,6 @@
 thrumboot startup: third sample after enable, bootstrap capacitors discharged
 
-.include ip/thrumboot.spice
+.include benches/toplevel.spice
 .include benches/comparator.spice
 .include benches/harness.spice
 
@@ -13,17 +13,17 @@ ven ens 0 {vdd}
 * +FS in, the held nodes at the opposite extreme
 vinp inps 0 1.0
 vinn inns 0 0.2
-.ic v(xdut.xcore.xswp.boot_top)=0 v(xdut.xcore.xswp.boot_bot)=0 v(xdut.xcore.xswp.gate)=0
-.ic v(xdut.xcore.xswn.boot_top)=0 v(xdut.xcore.xswn.boot_bot)=0 v(xdut.xcore.xswn.gate)=0
-.ic v(outp)=0.2 v(outn)=1.0 v(xdut.xcore.botp)=0 v(xdut.xcore.botn)=0
+.ic v(xcore.xswp.boot_top)=0 v(xcore.xswp.boot_bot)=0 v(xcore.xswp.gate)=0
+.ic v(xcore.xswn.boot_top)=0 v(xcore.xswn.boot_bot)=0 v(xcore.xswn.gate)=0
+.ic v(outp)=0.2 v(outn)=1.0 v(xcore.botp)=0 v(xcore.botn)=0
 
 * the clock phases at t = 0, as guesses, because the operating point with clk high
 * fails at slow without them and a failed one drops the initial conditions
-.nodeset v(xdut.trk)={vdd*clk_high*(1 - ramp)} v(xdut.trkb)={vdd*(1 - clk_high)*(1 - ramp)}
-.nodeset v(xdut.bot)={vdd*(1 - ramp)}
+.nodeset v(trk)={vdd*clk_high*(1 - ramp)} v(trkb)={vdd*(1 - clk_high)*(1 - ramp)}
+.nodeset v(bot)={vdd*(1 - ramp)}
 
 .control
-save outp outn xdut.xcore.xswp.boot_top xdut.xcore.xswp.boot_bot xdut.xcore.xswn.boot_top xdut.xcore.xswn.boot_bot
+save v(outp) v(outn) v(xcore.xswp.boot_top) v(xcore.xswp.boot_bot) v(xcore.xswn.boot_top) v(xcore.xswn.boot_bot)
 let lsb = 1.6/1024
 let worst = 0
 let run = 0
@@ -42,14 +42,22 @@ while run < 3
   tran 20n 25u
 
   * bootstrap capacitors at the enable edge
-  let boot_p = v(xdut.xcore.xswp.boot_top)[0] - v(xdut.xcore.xswp.boot_bot)[0]
-  let boot_n = v(xdut.xcore.xswn.boot_top)[0] - v(xdut.xcore.xswn.boot_bot)[0]
+  let boot_p = v(xcore.xswp.boot_top)[0] - v(xcore.xswp.boot_bot)[0]
+  let boot_n = v(xcore.xswn.boot_top)[0] - v(xcore.xswn.boot_bot)[0]
   if boot_p > 0.05
     echo "startup: run $&run starts with $&boot_p V on the positive C_B"
     quit 1
   end
   if boot_n > 0.05
     echo "startup: run $&run starts with $&boot_n V on the negative C_B"
+    quit 1
+  end
+
+  * a failed operating point falls back to a transient one and drops the .ic
+  let start_p = v(outp)[0]
+  let start_n = v(outn)[0]
+  if abs(start_p - 0.2) > 0.01 | abs(start_n - 1.0) > 0.01
+    echo "startup: run $&run starts with outp $&start_p V and outn $&start_n V, not the .ic"
     quit 1
   end
 

@@ -20,22 +20,26 @@ set cells [file normalize [setting SIGNOFF_NETLIST]]
 set vdd [setting SIGNOFF_VDD]
 set corner [setting SIGNOFF_CORNER]
 set kit [file join [setting PDK_ROOT] ihp-sg13g2]
-set top [file join $root ip thrumboot.spice]
+set top [file join $root benches toplevel.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]
+set schematic [lsort [glob -nocomplain -directory [file join $root ip] *.spice]]
+if {[llength $schematic] == 0} {
+    fail "no schematic in [file join $root ip]"
+}
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
-foreach path [list $header $cells $top $load $harness [file join $kit libs.tech ngspice .spiceinit]] {
+foreach path [list $header $cells $top $load $harness {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
 }
 
-# devices under xdut
+# devices under xclk and xcore
 if {[catch {
     set netlist [stress::read_netlists [list $cells $top]]
-    set devices [stress::flatten $netlist thrumboot xdut {vdd 0 en clk inp inn outp outn}]
+    set devices [stress::instances $netlist {xclk xcore}]
 } message]} {
     fail $message
 }
@@ -48,16 +52,31 @@ foreach device $devices {
 }
 puts "corner $corner, vdd $vdd V: [llength $devices] devices ($transistors transistors), [llength $nodes] nodes"
 
-set discharged {}
-foreach side {xswp xswn} {
-    foreach node {boot_top boot_bot gate} {
-        lappend discharged xdut.xcore.$side.$node
-    }
+# every device of the schematic, counted by finger, so that an extracted block
+# that lost one fails here rather than scanning short
+if {[catch {
+    set short [stress::shortfall $devices [stress::read_netlists $schematic] thrumboot]
+} message]} {
+    fail $message
 }
-foreach node [concat $discharged xdut.xcore.botp xdut.xcore.botn] {
-    if {$node ni $nodes} {
-        fail "node $node is not connected to any scanned device"
+if {[llength $short] > 0} {
+    fail "the simulated netlist lacks devices of the schematic: [join $short {, }]"
+}
+foreach block {xclk xcore} {
+    puts "$block devices by finger: [stress::census $devices $block]"
+}
+
+# nodes named as in the schematic, found in either form
+if {[catch {
+    set discharged {}
+    foreach side {xswp xswn} {
+        foreach node {boot_top boot_bot gate} {
+            lappend discharged [stress::net_name $nodes xcore.$side.$node]
+        }
     }
+    set plates [list [stress::net_name $nodes xcore.botp] [stress::net_name $nodes xcore.botn]]
+} message]} {
+    fail $message
 }
 
 # clock edges: rising at 100 ns + k 4 us, falling 2 us later
@@ -67,31 +86,35 @@ set clock "pulse(0 {vdd} 100n 2n 2n 1.998u 4u)"
 set swap_p "pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)"
 set swap_n "pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)"
 
-# case: supply, clock, enable, inputs, initial conditions, stop time, tran option
-# power-up starts from zero with uic, because the operating point at 0 V supply
-# needs ngspice's transient fallback at slow; every other case must converge
+# case: supply, clock, enable, inputs, initial conditions, guesses, stop time, tran option
+# power-up starts from zero with uic, where every source is at zero, so the start
+# is complete. Every other case must converge at its operating point, with the
+# phases as guesses and the hold nodes, which float in dc, set to the opposite
+# extreme; left free, they sink the operating point at ff, 1.32 V and -20 C.
+set phases [list v(trk)=0 "v(trkb)={vdd}" "v(bot)={vdd}"]
+set held [list v(outp)=0.2 v(outn)=1.0]
 set cases [dict create]
 dict set cases powerup [dict create \
     supply "pwl(0 0 1u {vdd})" clock $clock enable "{vdd}" \
-    inp $swap_p inn $swap_n ic {} stop 13u start uic]
+    inp $swap_p inn $swap_n ic {} nodeset {} stop 13u start uic]
 set ic {}
-foreach node $discharged {
+foreach node [concat $discharged $plates] {
     lappend ic "v($node)=0"
 }
-lappend ic v(outp)=0.2 v(outn)=1.0
+lappend ic {*}$held
 dict set cases startup [dict create \
     supply "{vdd}" clock $clock enable "{vdd}" \
-    inp 1.0 inn 0.2 ic $ic stop 10u start {}]
+    inp 1.0 inn 0.2 ic $ic nodeset $phases stop 10u start {}]
 dict set cases steps [dict create \
     supply "{vdd}" clock $clock enable "{vdd}" \
-    inp $swap_p inn $swap_n ic {} stop 17u start {}]
+    inp $swap_p inn $swap_n ic $held nodeset $phases stop 17u start {}]
 
 # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
 set enable "pwl(0 {vdd} 2.099u {vdd} 2.101u 0 4.101u 0 4.103u {vdd}"
 append enable " 6.101u {vdd} 6.103u 0 8.099u 0 8.101u {vdd})"
 dict set cases enable [dict create \
     supply "{vdd}" clock $clock enable $enable \
-    inp $swap_p inn $swap_n ic {} stop 13u start {}]
+    inp $swap_p inn $swap_n ic $held nodeset $phases stop 13u start {}]
 
 proc write_deck {path name setup nodes} {
     global header cells top load harness
@@ -110,6 +133,9 @@ proc write_deck {path name setup nodes} {
     puts $channel ".include $harness"
     foreach condition [dict get $setup ic] {
         puts $channel ".ic $condition"
+    }
+    foreach guess [dict get $setup nodeset] {
+        puts $channel ".nodeset $guess"
     }
     puts $channel ""
 

@@ -1,16 +1,12 @@
-* estimated wire loads of the drawn core, for runs on its schematic
+* estimated wire loads of the drawn bootswitch, for benches that run its schematic alone
 
-* the extracted core carries its own wiring, so only schematic-only benches
-* and --schematic runs include these
-.subckt bootswitch_wires vss gate boot_top boot_bot
-cw_gate gate vss 1.5f
-cw_boot_top boot_top vss 4f
-cw_boot_bot boot_bot vss 3f
+* the extracted core carries its own wiring, so only the bootswitch bench
+* includes these
+.subckt bootswitch_wires vss gate boot_top boot_bot mid boost_gate
+* totals from the extracted cell, less the part across C_B
+cw_gate gate vss 6.4f
+cw_boot_top boot_top vss 3.3f
+cw_boot_bot boot_bot vss 12.5f
+cw_mid mid vss 4.1f
+cw_boost_gate boost_gate vss 6.0f
 .ends bootswitch_wires
-
-.subckt core_wires vss outp outn botp botn
-cw_outp outp vss 6f
-cw_outn outn vss 6f
-cw_botp botp vss 6f
-cw_botn botn vss 6f
-.ends core_wires

@@ -54,8 +54,23 @@ Gate rise paced by wiring
 Lower plate dipping at the track edge
    When trk rises, the gate draws its charge from C_B through xboost, and the matching current returns from vss through xreset into the lower plate. boot_bot dips 30 to 40 mV below ground, and xfollow_trk sees up to 37 mV over vdd from gate to source at fast (stress bench, schematic). The target for every device is at most 25 mV over vdd, against the specification's 50 mV. Three changes were tried. xreset at 2 um halved the dip at fast (23 mV) but doubled its own gate coupling, so the first hold edge after power-up, with a floating lower plate, reached 56 mV at slow. xfollow_trk at 0.15 um, to slow the gate rise, made the dip deeper at every corner (57 mV at fast), because the lower plate then met the gate's charge with less of it already delivered. Swapping the delay-stage devices in clkgen, tried for the same margin on the clock side, gave 87 mV. All three were undone. The best schematic figures are 32 mV at tt, 36 mV at slow and 37 mV at fast, inside the specification's limit and above the 25 mV target.
 
+Drawn core
+----------
+
+Gate drive lost to the gate wiring
+   The first extraction of the bootswitch cell put 6.7 fF of wiring on the gate, 4.2 fF on mid and 6.1 fF on boost_gate, against the 1.5 fF that the bench estimated for the gate and nothing for the other two. All three are charged from C_B as the gate rises, at 7 to 11 mV of drive per femtofarad, so the extracted switch read 0.834 V of gate drive at slow against the 0.85 V row (0.895 V at tt, bootswitch bench on the extracted cell). C_B grew from 10 um to 12 um square (about 220 fF, ten times the gate node with its wiring and wells). The extracted switch now reads 0.899 V at slow, 0.972 V at tt and 1.014 V at fast.
+
+Input coupled onto the hold node
+   The extracted core read 0.72 LSB of held error at fast against 0.50 LSB on the schematic (core bench). A full-scale input move during hold stepped the held value by 0.52 mV, through 0.47 fF from in to out inside the bootswitch cell. Deleting those capacitors from the extracted netlist restored the schematic figure. They came from the main switch's own contact rows with Metal2 over them, not from the Metal4 input column beside it. The main switch now has one contact a side with no Metal2 above, and its two terminals leave in opposite directions on Metal1. The cell's in-to-out coupling fell to 0.050 fF and the held error at fast to 0.495 LSB.
+
+Notch at the output pin
+   A 0.4 um via pad on the new Metal1 output sat at the end of a 0.26 um wire that stopped 0.02 um short of the contact's Metal1, and the kit's deck reported M1.b. The output wire is now 0.4 um tall from the contact to the cell edge.
+
 Benches
 -------
+
+Gear stalls on the extracted core
+   The sfdr record stopped with "timestep too small" at a clk rising edge 164 us into the run at tt on the extracted core, while the schematic ran through. The extraction adds coupling capacitors of a few attofarads between nets that float in hold. Removing those under 10 aF, or integrating by trapezoid, also ran through. Every configuration now sets rshunt=1e12, which gives every node 1 pA/V to ground. Its effect on the hold node is a time constant of 1.6 s, about 1 uV over a 2 us hold. The extracted sfdr figure at tt is 87.9 dBc.
 
 Solver stalls and failed operating points
    The comparator fixture's bias node stalled the solver at slow in the offset, startup and sfdr benches, and some mismatch draws and the clk-high start found no operating point. The fixture now has 1 pF of bias decoupling, the [spice] options hold abstol 1e-11, the transient benches start from zero with uic, and the startup bench gives the clock phases as nodesets so that its initial conditions hold at t = 0.

@@ -1,7 +1,8 @@
 package require Tcl 8.6
 
 namespace eval stress {
-    namespace export parse read_netlists flatten nodes read_table scan worst_case
+    namespace export parse read_netlists flatten instances nodes net_name census missing shortfall \
+        read_table scan worst_case
 
     # kit devices the scan judges, with their terminal names
     variable scanned {
@@ -79,6 +80,17 @@ proc stress::words {card} {
     return $words
 }
 
+# name=value words of a card
+proc stress::parameters {words} {
+    set found [dict create]
+    foreach word [lrange $words 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $word -> name value]} {
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
 # nodes and model of an element card, parameters removed
 proc stress::connections {words} {
     set plain {}
@@ -128,7 +140,7 @@ proc stress::parse {text {source netlist}} {
                 if {![regexp {^[a-z]} $head]} {
                     error "$source:$number: not a SPICE card: \"$card\""
                 }
-                set element [dict create name $head line $source:$number]
+                set element [dict create name $head line $source:$number parameters [parameters $words]]
                 switch -- [string index $head 0] {
                     x {
                         set plain [connections $words]
@@ -267,7 +279,17 @@ proc stress::Walk {netlist subckt prefix nets depth} {
             foreach terminal $terminals node $nodes {
                 lappend connection $terminal $node
             }
-            lappend devices [dict create name $prefix.$name model $model \
+            set fingers 1
+            foreach count {ng m} {
+                if {[dict exists $element parameters $count]} {
+                    set value [dict get $element parameters $count]
+                    if {![regexp {^[1-9][0-9]*$} $value]} {
+                        error "$line: $model instance $name has $count=$value, not a whole number"
+                    }
+                    set fingers [expr {$fingers * $value}]
+                }
+            }
+            lappend devices [dict create name $prefix.$name model $model fingers $fingers \
                 class [expr {$model eq "cap_cmim" ? "cap" : "mos"}] terminals $connection]
         } elseif {$kind eq "m"} {
             error "$line: transistor $name uses model $model, which the scan does not know"
@@ -280,6 +302,113 @@ proc stress::Walk {netlist subckt prefix nets depth} {
         }
     }
     return $devices
+}
+
+# every scanned kit device below the named instances of the top level
+proc stress::instances {netlist names} {
+    set devices {}
+    foreach name $names {
+        set name [string tolower $name]
+        set element ""
+        foreach candidate [dict get $netlist top] {
+            if {[dict get $candidate name] eq $name} {
+                set element $candidate
+            }
+        }
+        if {$element eq "" || [dict get $element kind] ne "x"} {
+            error "no subcircuit instance $name at the top level"
+        }
+        set nets {}
+        foreach node [dict get $element nodes] {
+            lappend nets [expr {$node eq "gnd" ? 0 : $node}]
+        }
+        set found [Walk $netlist [dict get $element model] $name $nets 0]
+        if {[llength $found] == 0} {
+            error "no transistor or cap_cmim found below $name ([dict get $element model])"
+        }
+        lappend devices {*}$found
+    }
+    return $devices
+}
+
+# a net named as in the schematic (xcore.xswp.boot_top), found as it stands or
+# in the flat form of an extracted block (xcore.xswp_boot_top)
+proc stress::net_name {nodes name} {
+    set name [string tolower $name]
+    set parts [split $name .]
+    set found {}
+    for {set depth [llength $parts]} {$depth >= 1} {incr depth -1} {
+        set candidate [join [lrange $parts 0 [expr {$depth - 1}]] .]
+        set rest [join [lrange $parts $depth end] _]
+        if {$rest ne ""} {
+            append candidate _$rest
+        }
+        if {$candidate in $nodes && $candidate ni $found} {
+            lappend found $candidate
+        }
+    }
+    if {[llength $found] == 0} {
+        error "node $name is not connected to any scanned device, in hierarchical or flat form"
+    }
+    if {[llength $found] > 1} {
+        error "node $name matches [join $found { and }]"
+    }
+    lindex $found 0
+}
+
+# fingers of each kit model below a prefix, so that a device drawn as several
+# fingers counts as its schematic instance does
+proc stress::census {devices {prefix ""}} {
+    set counts [dict create]
+    foreach device $devices {
+        if {$prefix ne "" && [string first $prefix. [dict get $device name]] != 0} continue
+        dict incr counts [dict get $device model] [dict get $device fingers]
+    }
+    return $counts
+}
+
+# models of which a netlist holds fewer fingers than the schematic
+proc stress::missing {netlist schematic} {
+    set short {}
+    foreach model [lsort [dict keys $schematic]] {
+        set count [dict get $schematic $model]
+        set have [expr {[dict exists $netlist $model] ? [dict get $netlist $model] : 0}]
+        if {$have < $count} {
+            lappend short "$model: $have of $count"
+        }
+    }
+    return $short
+}
+
+# what the simulated devices lack against the schematic of the top cell, block
+# by block: each instance in the top cell is matched with the simulated
+# instance of the same name, and kit devices placed in the top cell itself are
+# caught by the whole count
+proc stress::shortfall {devices schematic top} {
+    set top [string tolower $top]
+    if {![dict exists $schematic subckts $top]} {
+        error "subcircuit $top is not defined in the schematic"
+    }
+    set body [dict get $schematic subckts $top]
+    set reference [Walk $schematic $top $top [dict get $body ports] 0]
+    if {[llength $reference] == 0} {
+        error "no transistor or cap_cmim found in the schematic of $top"
+    }
+
+    set short {}
+    foreach element [dict get $body instances] {
+        if {[dict get $element kind] ne "x" || ![dict exists $schematic subckts [dict get $element model]]} continue
+        set block [dict get $element name]
+        foreach entry [missing [census $devices $block] [census $reference $top.$block]] {
+            lappend short "$block $entry"
+        }
+    }
+    if {[llength $short] == 0} {
+        foreach entry [missing [census $devices] [census $reference]] {
+            lappend short "$top $entry"
+        }
+    }
+    return $short
 }
 
 proc stress::nodes {devices} {

@@ -215,6 +215,310 @@ test stress-5.8 {a hex value fails} -setup {
     removeFile hex.txt
 } -returnCodes error -match glob -result {*hex.txt: row 1 holds "0x10", not a finite number}
 
+# flat extracted core
+
+proc flat {{path ""}} {
+    if {$path eq ""} {
+        set path [file join $::cases stress_flat.spice]
+    }
+    stress::flatten [stress::read_netlists [list $path]] tiny xdut $::nets
+}
+
+proc sorted {counts} {
+    lsort -stride 2 -index 0 $counts
+}
+
+test stress-6.1 {a flat core resolves its inner nets under the instance} -body {
+    list [terminals [flat] xdut.x0] [terminals [flat] xdut.x3] [terminals [flat] xdut.x4]
+} -result {{d outa g xdut.xp1_gate s a b 0} {d 0 g clk s xdut.xp1_bot b 0} {plus xdut.xp1_gate minus xdut.xp1_bot}}
+
+test stress-6.2 {the nodes a scan needs, flat} -body {
+    stress::nodes [flat]
+} -result {a b clk outa outb vdd xdut.xp1_bot xdut.xp1_gate xdut.xp2_bot xdut.xp2_gate}
+
+test stress-6.3 {a schematic net name is found in hierarchical and in flat form} -body {
+    list [stress::net_name [stress::nodes [tiny]] xdut.xp1.gate] \
+        [stress::net_name [stress::nodes [flat]] xdut.xp1.gate] \
+        [stress::net_name [stress::nodes [flat]] XDUT.XP2.BOT] \
+        [stress::net_name [stress::nodes [flat]] outa]
+} -result {xdut.xp1.gate xdut.xp1_gate xdut.xp2_bot outa}
+
+test stress-6.4 {a flat top level is found too} -body {
+    stress::net_name {xdut_xp1_gate outa} xdut.xp1.gate
+} -result xdut_xp1_gate
+
+test stress-6.5 {a net in neither form fails} -body {
+    stress::net_name [stress::nodes [flat]] xdut.xp1.boot_top
+} -returnCodes error -result {node xdut.xp1.boot_top is not connected to any scanned device, in hierarchical or flat form}
+
+test stress-6.6 {a net in both forms fails} -body {
+    stress::net_name {xdut.xp1.gate xdut.xp1_gate} xdut.xp1.gate
+} -returnCodes error -result {node xdut.xp1.gate matches xdut.xp1.gate and xdut.xp1_gate}
+
+test stress-6.7 {the flat core holds the schematic's devices, counted by finger} -body {
+    set schematic [stress::census [tiny]]
+    set drawn [stress::census [flat]]
+    list [sorted $schematic] [sorted $drawn] [stress::missing $drawn $schematic]
+} -result {{cap_cmim 3 sg13_lv_nmos 6 sg13_lv_pmos 2} {cap_cmim 3 sg13_lv_nmos 6 sg13_lv_pmos 2} {}}
+
+test stress-6.8 {a finger or a capacitor missing from the flat core is found} -setup {
+    set channel [open [file join $::cases stress_flat.spice]]
+    set text [read $channel]
+    close $channel
+    regsub -line {^X3 .*$} $text {} short_finger
+    regsub -line {^X10 .*$} $text {} short_cap
+    set finger_path [makeFile $short_finger stress_flat_finger.spice]
+    set cap_path [makeFile $short_cap stress_flat_cap.spice]
+} -body {
+    set schematic [stress::census [tiny]]
+    list [stress::missing [stress::census [flat $finger_path]] $schematic] \
+        [stress::missing [stress::census [flat $cap_path]] $schematic]
+} -cleanup {
+    removeFile stress_flat_finger.spice
+    removeFile stress_flat_cap.spice
+} -result {{{sg13_lv_nmos: 5 of 6}} {{cap_cmim: 2 of 3}}}
+
+test stress-6.9 {a census is taken below one instance only} -body {
+    sorted [stress::census [tiny] xdut.xp1]
+} -result {cap_cmim 1 sg13_lv_nmos 3 sg13_lv_pmos 1}
+
+test stress-6.10 {a finger count that is not a whole number fails} -setup {
+    set path [makeFile ".subckt tiny vdd vss clk a b outa outb\nxm1 outa clk a vss sg13_lv_nmos w=1u l=0.13u ng=1.5\n.ends tiny\n" fraction.spice]
+} -body {
+    set netlist [stress::read_netlists [list $path]]
+    stress::flatten $netlist tiny xdut $::nets
+} -cleanup {
+    removeFile fraction.spice
+} -returnCodes error -match glob -result {*fraction.spice:2: sg13_lv_nmos instance xm1 has ng=1.5, not a whole number}
+
+test stress-6.11 {an overstressed gate is found on the flat core} -body {
+    set result [stress::scan [flat] [stress::read_table [file join $::cases stress_flat_gate_overdrive.txt]] 1.2]
+    list {*}[summary $result] [dict get $result time]
+} -result {800.0 xdut.x0 gs 1.0000000e-09}
+
+test stress-6.12 {a cap_cmim above the supply is caught on the flat core} -body {
+    summary [stress::scan [flat] [stress::read_table [file join $::cases stress_flat_cap.txt]] 1.2]
+} -result {400.0 xdut.x10 plus-minus}
+
+test stress-6.13 {the flat core against hierarchical waveforms fails} -body {
+    stress::scan [flat] [stress::read_table [file join $::cases stress_cap.txt]] 1.2
+} -returnCodes error -match glob -result {node xdut.xp1_* is missing from the waveforms}
+
+# top-level instances
+
+proc cards_of {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set cards {}
+    foreach {number card} [stress::cards $text $path] {
+        lappend cards $number [stress::words $card]
+    }
+    return $cards
+}
+
+test stress-7.1 {devices of named top-level instances} -setup {
+    set path [makeFile "xdut vdd 0 clk a b outa outb tiny\nxother vdd 0 clk b a outb outa tiny\nrload outa 0 1meg\n" top.spice]
+} -body {
+    set netlist [stress::read_netlists [list [file join $::cases stress_tiny.spice] $path]]
+    set devices [stress::instances $netlist {xdut}]
+    list [llength $devices] [terminals $devices xdut.xp1.xm1] \
+        [llength [stress::instances $netlist {xdut xother}]]
+} -cleanup {
+    removeFile top.spice
+} -result {9 {d outa g xdut.xp1.gate s a b 0} 18}
+
+test stress-7.2 {a missing top-level instance fails} -setup {
+    set path [makeFile "xdut vdd 0 clk a b outa outb tiny\nrload outa 0 1meg\n" top.spice]
+} -body {
+    set netlist [stress::read_netlists [list [file join $::cases stress_tiny.spice] $path]]
+    stress::instances $netlist {xdut rload xcore}
+} -cleanup {
+    removeFile top.spice
+} -returnCodes error -result {no subcircuit instance rload at the top level}
+
+test stress-7.3 {the deck-level top level of the benches is ip/thrumboot.spice written out} -body {
+    set wrapped {}
+    set inside 0
+    foreach {number card} [cards_of [file join $::root ip thrumboot.spice]] {
+        switch -- [lindex $card 0] {
+            .subckt {set inside 1}
+            .ends {set inside 0}
+            default {
+                if {$inside} {
+                    lappend wrapped [lmap word $card {expr {$word eq "vss" ? 0 : $word}}]
+                }
+            }
+        }
+    }
+    set written {}
+    foreach {number card} [cards_of [file join $::root benches toplevel.spice]] {
+        lappend written $card
+    }
+    list [llength $wrapped] [expr {[lsort $wrapped] eq [lsort $written]}]
+} -result {11 1}
+
+# device count against the schematic
+
+proc outer {{extra ""}} {
+    set path [makeFile ".subckt outer vdd vss clk a b outa outb\nxdut vdd vss clk a b outa outb tiny\n$extra.ends outer\n" outer.spice]
+    stress::read_netlists [list [file join $::cases stress_tiny.spice] $path]
+}
+
+proc deck {core {lines ""}} {
+    set path [makeFile "xdut vdd 0 clk a b outa outb tiny\n$lines" deck.spice]
+    stress::instances [stress::read_netlists [list $core $path]] [list xdut {*}[regexp -all -inline {^x\S+} $lines]]
+}
+
+proc without {pattern} {
+    set channel [open [file join $::cases stress_flat.spice]]
+    set text [read $channel]
+    close $channel
+    regsub -line $pattern $text {} text
+    makeFile $text short.spice
+}
+
+test stress-8.1 {the complete flat core has nothing short} -body {
+    stress::shortfall [deck [file join $::cases stress_flat.spice]] [outer] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+} -result {}
+
+test stress-8.2 {a flat core one finger short fails} -body {
+    stress::shortfall [deck [without {^X3 .*$}]] [outer] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+    removeFile short.spice
+} -result {{xdut sg13_lv_nmos: 5 of 6}}
+
+test stress-8.3 {a flat core one cap_cmim short fails} -body {
+    stress::shortfall [deck [without {^X10 .*$}]] [outer] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+    removeFile short.spice
+} -result {{xdut cap_cmim: 2 of 3}}
+
+test stress-8.4 {a block of the top cell left out of the deck fails} -body {
+    stress::shortfall [deck [file join $::cases stress_flat.spice]] \
+        [outer "xother vdd vss clk b a outb outa tiny\n"] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+} -result {{xother cap_cmim: 0 of 3} {xother sg13_lv_nmos: 0 of 6} {xother sg13_lv_pmos: 0 of 2}}
+
+test stress-8.5 {a device placed in the top cell itself is counted} -body {
+    stress::shortfall [deck [file join $::cases stress_flat.spice]] \
+        [outer "xtop outa vss cap_cmim w=5u l=5u\n"] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+} -result {{outer cap_cmim: 3 of 4}}
+
+test stress-8.6 {extra devices are not a shortfall} -body {
+    stress::shortfall [deck [file join $::cases stress_flat.spice] "xspare vdd 0 clk a b outa outb tiny\n"] \
+        [outer] outer
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+} -result {}
+
+test stress-8.7 {an unknown top cell fails} -body {
+    stress::shortfall [deck [file join $::cases stress_flat.spice]] [outer] thrumboot
+} -cleanup {
+    removeFile outer.spice
+    removeFile deck.spice
+} -returnCodes error -result {subcircuit thrumboot is not defined in the schematic}
+
+# the project's own schematic and deck-level top level
+
+proc schematic {} {
+    lsort [glob -directory [file join $::root ip] *.spice]
+}
+
+proc core_without {name} {
+    set channel [open [file join $::root ip core.spice]]
+    set text [read $channel]
+    close $channel
+    regsub -line "^$name .*\$" $text {} text
+    makeFile $text core_short.spice
+}
+
+proc simulated {core} {
+    set paths [list [file join $::root ip clkgen.spice] [file join $::root ip bootswitch.spice] $core \
+        [file join $::root benches toplevel.spice]]
+    stress::instances [stress::read_netlists $paths] {xclk xcore}
+}
+
+# the core of ip/ written out as an extraction would: flat, one card a finger,
+# xswp/gate as xswp_gate; drop names a device, or one finger of it with a trailing /1
+proc flat_core {{drop ""}} {
+    set paths [list [file join $::root ip core.spice] [file join $::root ip bootswitch.spice]]
+    set ports {vdd vss trk bot inp inn outp outn}
+    set devices [stress::flatten [stress::read_netlists $paths] core xcore $ports]
+    set text ".subckt core $ports\n"
+    set count 0
+    foreach device $devices {
+        set name [dict get $device name]
+        set fingers [dict get $device fingers]
+        if {$name eq $drop} continue
+        if {"$name/1" eq $drop} {
+            incr fingers -1
+        }
+        set nodes {}
+        foreach {terminal node} [dict get $device terminals] {
+            if {[string match xcore.* $node]} {
+                set node [string map {. _} [string range $node 6 end]]
+            }
+            lappend nodes [expr {$node eq "0" ? "vss" : $node}]
+        }
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            append text "X$count [join $nodes] [dict get $device model] w=1u l=0.13u\n"
+            incr count
+        }
+    }
+    append text "Cw0 xswp_gate vss 1.5e-15\n.ends core\n"
+    makeFile $text core_flat.spice
+}
+
+test stress-9.1 {the benches' top level holds every device of ip/} -body {
+    stress::shortfall [simulated [file join $::root ip core.spice]] [stress::read_netlists [schematic]] thrumboot
+} -result {}
+
+test stress-9.2 {a core without one hold-capacitor unit fails} -body {
+    stress::shortfall [simulated [core_without xchp4]] [stress::read_netlists [schematic]] thrumboot
+} -cleanup {
+    removeFile core_short.spice
+} -result {{xcore cap_cmim: 9 of 10}}
+
+test stress-9.3 {a core without one bottom-plate switch fails by its three fingers} -body {
+    stress::shortfall [simulated [core_without xbotn]] [stress::read_netlists [schematic]] thrumboot
+} -cleanup {
+    removeFile core_short.spice
+} -result {{xcore sg13_lv_nmos: 27 of 30}}
+
+test stress-9.4 {the flat, extracted-style core of ip/ has nothing short} -body {
+    set devices [simulated [flat_core]]
+    list [stress::shortfall $devices [stress::read_netlists [schematic]] thrumboot] \
+        [stress::net_name [stress::nodes $devices] xcore.xswn.boot_top]
+} -cleanup {
+    removeFile core_flat.spice
+} -result {{} xcore.xswn_boot_top}
+
+test stress-9.5 {the flat core without one bootstrap capacitor fails} -body {
+    stress::shortfall [simulated [flat_core xcore.xswn.xcb]] [stress::read_netlists [schematic]] thrumboot
+} -cleanup {
+    removeFile core_flat.spice
+} -result {{xcore cap_cmim: 9 of 10}}
+
+test stress-9.6 {the flat core one finger short of a bottom-plate switch fails} -body {
+    stress::shortfall [simulated [flat_core xcore.xbotp/1]] [stress::read_netlists [schematic]] thrumboot
+} -cleanup {
+    removeFile core_flat.spice
+} -result {{xcore sg13_lv_nmos: 29 of 30}}
+
 # stress bench without its environment
 
 test bench-1.1 {the stress bench fails and prints no figure outside signoff} -body {
@@ -224,5 +528,57 @@ test bench-1.1 {the stress bench fails and prints no figure outside signoff} -bo
     } output]
     list $status [regexp -line {^excess_mv\s*=} $output]
 } -result {1 0}
+
+test bench-1.2 {the stress bench fails before any simulation when the flat core lacks a device} -setup {
+    set text ""
+    foreach path [list [file join $::root ip clkgen.spice] [flat_core xcore.xchp4]] {
+        set channel [open $path]
+        append text [read $channel] \n
+        close $channel
+    }
+    set netlist [makeFile $text netlist.spice]
+    set header [makeFile "" header.spice]
+    set directory [makeDirectory bench]
+} -body {
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+            SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $::root benches stress.tcl] 2>@1
+    } output]
+    list $status [regexp -line {^excess_mv\s*=} $output] [glob -nocomplain -directory $directory *] \
+        [regexp -line -inline {lacks devices of the schematic: .*$} $output]
+} -cleanup {
+    removeFile core_flat.spice
+    removeFile netlist.spice
+    removeFile header.spice
+    removeDirectory bench
+} -result {1 0 {} {{lacks devices of the schematic: xcore cap_cmim: 9 of 10}}}
+
+test bench-1.3 {the stress bench passes the device count of a complete flat core} -setup {
+    set text ""
+    foreach path [list [file join $::root ip clkgen.spice] [flat_core]] {
+        set channel [open $path]
+        append text [read $channel] \n
+        close $channel
+    }
+    set netlist [makeFile $text netlist.spice]
+    set header [makeFile "" header.spice]
+    set directory [makeDirectory bench]
+} -body {
+    # the empty header leaves ngspice without models, so the bench stops at its
+    # first simulation, after the count
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+            SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $::root benches stress.tcl] 2>@1
+    } output]
+    list $status [regexp {lacks devices} $output] [regexp -line -inline {^xcore devices by finger: .*$} $output] \
+        [regexp -line {^excess_mv\s*=} $output]
+} -cleanup {
+    removeFile core_flat.spice
+    removeFile netlist.spice
+    removeFile header.spice
+    removeDirectory bench
+} -result {1 0 {{xcore devices by finger: sg13_lv_nmos 30 cap_cmim 10 sg13_lv_pmos 18}} 0}
 
 cleanupTests

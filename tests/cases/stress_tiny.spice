@@ -5,7 +5,7 @@ XM1 out GATE in VSS sg13_lv_nmos w=1u
 + l=0.13u ng=1 $ main switch, continued card
 xm2 gate clk vdd vdd SG13_LV_PMOS w = 2u l = 0.13u
 * comment between cards
-xm3 bot clk vss vss sg13_lv_nmos w={2 * 0.5u} l=0.13u ; bottom plate pull-down
+xm3 bot clk vss vss sg13_lv_nmos w={2 * 0.5u} l=0.13u ng=2 ; bottom plate pull-down, two fingers
 xcb gate bot cap_cmim w=10u l=10u
 cw gate vss 2f
 .ends pump

@@ -60,20 +60,29 @@ Drawn core
 Gate drive lost to the gate wiring
    The first extraction of the bootswitch cell put 6.7 fF of wiring on the gate, 4.2 fF on mid and 6.1 fF on boost_gate, against the 1.5 fF that the bench estimated for the gate and nothing for the other two. All three are charged from C_B as the gate rises, at 7 to 11 mV of drive per femtofarad, so the extracted switch read 0.834 V of gate drive at slow against the 0.85 V row (0.895 V at tt, bootswitch bench on the extracted cell). C_B grew from 10 um to 12 um square (about 220 fF, ten times the gate node with its wiring and wells). The extracted switch now reads 0.899 V at slow, 0.972 V at tt and 1.014 V at fast.
 
+Gate drive at the crossings
+   With the 10 um C_B, the bootswitch bench missed its 0.85 V gate-drive row at two crossings on the schematic, 0.789 V at ff, 1.08 V and 85 C and 0.846 V with ss devices and bcs passives. Leakage of the boosted nodes at 85 C drains C_B during the 2 us track. The 12 um C_B meets both (0.861 V and 0.907 V, runs/crossings.txt).
+
 Input coupled onto the hold node
    The extracted core read 0.72 LSB of held error at fast against 0.50 LSB on the schematic (core bench). A full-scale input move during hold stepped the held value by 0.52 mV, through 0.47 fF from in to out inside the bootswitch cell. Deleting those capacitors from the extracted netlist restored the schematic figure. They came from the main switch's own contact rows with Metal2 over them, not from the Metal4 input column beside it. The main switch now has one contact a side with no Metal2 above, and its two terminals leave in opposite directions on Metal1. The cell's in-to-out coupling fell to 0.050 fF and the held error at fast to 0.495 LSB.
 
 Notch at the output pin
    A 0.4 um via pad on the new Metal1 output sat at the end of a 0.26 um wire that stopped 0.02 um short of the contact's Metal1, and the kit's deck reported M1.b. The output wire is now 0.4 um tall from the contact to the cell edge.
 
+Power at the fast corner
+   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26), and this version is the one in ip/clkgen.spice. The rest is set by the core: about 45 fF of wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors, and a short crowbar through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls.
+
 Benches
 -------
 
-Gear stalls on the extracted core
-   The sfdr record stopped with "timestep too small" at a clk rising edge 164 us into the run at tt on the extracted core, while the schematic ran through. The extraction adds coupling capacitors of a few attofarads between nets that float in hold. Removing those under 10 aF, or integrating by trapezoid, also ran through. Every configuration now sets rshunt=1e12, which gives every node 1 pA/V to ground. Its effect on the hold node is a time constant of 1.6 s, about 1 uV over a 2 us hold. The extracted sfdr figure at tt is 87.9 dBc.
+Transient stalls at clock edges
+   About one transient in fifty stops with "timestep too small" between 0.6 and 3 ns into a clk edge, at every corner and on the schematic as well as the extracted core. In 180 mismatch runs of the clkgen bench at slow, four stalled. Two of the five sfdr crossings runs (262 edges each) stalled, at ff 1.08 V 85 C and at ss devices with bcs passives, and three of 30 offset runs at slow stalled on the schematic core. A matrix dump after a stall holds NaN throughout. The node that ngspice names (ibias, clk, xclk.gaten) is only the first that its convergence test reaches, and the comparator fixture is not the cause, because the offset bench without it still stalls. The event is chaotic: a change of 0.03% in an unrelated wire capacitor, or any other change of the step sequence, moves or removes it. gmin, KLU, itl4 up to 100, rshunt of 1e12 and 1e14, trtol of 1, a 2 ns maximum step, trapezoidal integration and a resistor bias each left stalls in a wider sample. The same 180 clkgen runs with the gate-tunnelling switch of the PSP model cards turned off (swigate = 0 in a local copy of the kit's model cards, used for that diagnosis only) did not stall once, so the NaN most likely comes from the gate-current part of the model near a bias that a Newton iterate can land on. The kit's model cards are what every figure uses, so the stall stays open. Each run uses fixed seeds, so a given netlist either stalls or runs through on every repeat.
 
 Solver stalls and failed operating points
    The comparator fixture's bias node stalled the solver at slow in the offset, startup and sfdr benches, and some mismatch draws and the clk-high start found no operating point. The fixture now has 1 pF of bias decoupling, the [spice] options hold abstol 1e-11, the transient benches start from zero with uic, and the startup bench gives the clock phases as nodesets so that its initial conditions hold at t = 0.
+
+Stress operating point at ff and -20 C
+   The steps and enable cases of the stress bench fell back to a transient operating point at ff, 1.32 V and -20 C, because the hold nodes float in DC. Both cases now set outp and outn to the opposite extreme by .ic, and no case falls back at any corner.
 
 Noise bench lost its figures
    Vectors made in one analysis plot are not visible from the next, so Ron, the pole and kT/C printed empty. Each figure is now carried between plots in a variable.

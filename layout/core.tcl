@@ -22,10 +22,10 @@ namespace eval bootswitch {
         xrelease_mid     pmos 0.6  0.13 boost_gate mid        release    ch   ch
         xmid_hold        pmos 1    0.5  vdd        mid        vdd        rail rail
         xclamp           pmos 0.3  0.13 mid        trk_n      vdd        ch   rail
+        xfollow_trk      nmos 0.3  0.13 boost_gate trk        boot_bot   ch   ch
         xdischarge       nmos 0.5  0.13 mid        trk_n_fast boot_bot   ch   ch
         xprotect         nmos 0.5  0.13 gate       vdd        mid        ch   ch
         xfollow_gate     nmos 0.15 0.13 boost_gate gate       boot_bot   ch   ch
-        xfollow_trk      nmos 0.3  0.13 boost_gate trk        boot_bot   ch   ch
         xrelease         pmos 0.15 0.13 boost_gate gate       boot_top   ch   rail
         xboost           pmos 1    0.13 gate       boost_gate boot_top   ch   rail
         xcharge          pmos 0.3  0.13 boot_top   gate       vdd        rail ch
@@ -35,7 +35,7 @@ namespace eval bootswitch {
     # devices drawn mirrored, source on the left
     variable flipped {
         xtrk_n_r xtrk_n_n xtrk_n_fast_n xinput xrelease_trk xrelease_mid xclamp
-        xprotect xfollow_gate xfollow_trk
+        xprotect xfollow_gate
     }
 
     # Metal3 tracks, lowest first
@@ -43,11 +43,11 @@ namespace eval bootswitch {
     # row share an x, the rising one must end on the lower track
     variable tracks {
         {trk_n_low in}
-        {trk_n}
         {trk}
+        {vdd}
+        {trk_n}
         {trk_n_fast}
         {boot_bot}
-        {vdd}
         {boost_gate}
         {release}
         {mid}
@@ -58,9 +58,21 @@ namespace eval bootswitch {
     # so that no vdd column runs beside the gate's
     variable gate_rail {xprotect}
 
+    # gates joined on Metal1 below the row, with one column from the last
+    variable gate_strip {xtrk_n_p xtrk_n_fast_p xrelease_trk}
+
+    # channel columns set further out than the default 0.42 um from the gate
+    # column, because Metal2 columns at minimum space couple about 0.22 fF/um
+    # and a trk edge through them kicks trk_n, trk_n_fast, mid and the gate
+    # past the rails
+    variable column_offset {
+        xtrk_n_n 1.0 xtrk_n_fast_n 1.0 xclamp 0.9 xdischarge 0.9 xrelease_mid 0.9
+        xfollow_gate 0.9 xrelease 0.9 xboost 0.9
+    }
+
     # extra space before a device, so that its columns clear or join the
     # columns that come down from the upper row
-    variable spacing {xreset 0.15 xinput 1.46}
+    variable spacing {xreset 0.45 xinput 6.41}
 
     # main switch with one diffusion contact a side and no Metal2 over it
     # Full contact rows with their Metal2 couple about 0.47 fF from in to out,
@@ -223,13 +235,21 @@ proc bootswitch::label_at {name terminal} {
     return [list $x $y]
 }
 
+proc bootswitch::column_offset {name} {
+    variable column_offset
+    if {[dict exists $column_offset $name]} {
+        return [dict get $column_offset $name]
+    }
+    return 0.42
+}
+
 # left and right reach of a device from its centre, for the row spacing
-proc bootswitch::reach {model w l droute sroute width} {
+proc bootswitch::reach {name model w l droute sroute width} {
     variable lead
     set half [expr {$width/2.0}]
     set diffusion [expr {$model eq "pmos" ? $half - 0.31 : $half}]
     set contact [expr {$diffusion - 0.15}]
-    set column [expr {max($contact, 0.42) + 0.1}]
+    set column [expr {max($contact, [column_offset $name]) + 0.1}]
     set pin [expr {$contact + $lead + 0.2}]
     set reaches {}
     foreach route [list $droute $sroute] {
@@ -253,7 +273,7 @@ proc bootswitch::draw_row {row x y facing} {
     foreach {name model w l drain gate source droute sroute} $row {
         lassign [generate $name $model $w $l $facing $droute $sroute] bx0 by0 bx1 by1
         set width [expr {$bx1 - $bx0}]
-        lassign [reach $model $w $l $droute $sroute $width] left right
+        lassign [reach $name $model $w $l $droute $sroute $width] left right
         if {$name in $flipped} {
             select cell $name
             sideways
@@ -290,11 +310,13 @@ proc bootswitch::draw_row {row x y facing} {
 proc bootswitch::wire_row {placed facing rail_y rail_net} {
     variable right_edge
     variable gate_rail
+    variable gate_strip
     variable single_contact
     variable lead
     variable columns
     variable pin_column
     set toward [expr {$facing eq "up" ? 1 : -1}]
+    set strip_xs {}
     foreach {name model w l drain gate source droute sroute centre well} $placed {
         # gate: Metal1 out of the contact to a via, then a column
         lassign [label_at $name G] gx gy
@@ -305,11 +327,18 @@ proc bootswitch::wire_row {placed facing rail_y rail_net} {
             }
             rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] $rail_y $gate
             set patch [expr {$toward*0.4}]
+        } elseif {$name in $gate_strip && $name ne [lindex $gate_strip end]} {
+            set vy [expr {$gy + $toward*0.2}]
+            rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$vy + $toward*0.15}] $gate
+            lappend strip_xs $gx
         } else {
             set vy [expr {$gy + $toward*0.2}]
             rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$vy + $toward*0.15}] $gate
             via 1 $gx $vy $gate
             column $gate $gx [expr {$vy - $toward*0.15}]
+            if {$name eq [lindex $gate_strip end]} {
+                set strip_end [list $gx $vy $gate]
+            }
         }
 
         foreach terminal {D S} net [list $drain $source] route [list $droute $sroute] {
@@ -325,7 +354,7 @@ proc bootswitch::wire_row {placed facing rail_y rail_net} {
                     rect m1 [expr {$tx - 0.13}] $ty [expr {$tx + 0.13}] $rail_y $net
                 }
                 ch {
-                    set x [expr {$centre + $side*max(abs($tx - $centre), 0.42)}]
+                    set x [expr {$centre + $side*max(abs($tx - $centre), [column_offset $name])}]
                     rect m2 [expr {$tx - 0.1}] [expr {$ty - $pad}] [expr {$tx + 0.1}] [expr {$ty + $pad}] $net
                     rect m2 $tx [expr {$ty - 0.145}] $x [expr {$ty + 0.145}] $net
                     column $net $x [expr {$ty - $toward*0.145}]
@@ -354,6 +383,13 @@ proc bootswitch::wire_row {placed facing rail_y rail_net} {
                     }
                 }
             }
+        }
+    }
+
+    if {[info exists strip_end]} {
+        lassign $strip_end x y net
+        foreach gx $strip_xs {
+            rect m1 $gx [expr {$y - 0.15}] $x [expr {$y + 0.15}] $net
         }
     }
 }

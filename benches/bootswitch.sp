@@ -46,7 +46,10 @@ while k < levels
   meas tran plate find drop at=$&thold
 
   * supply energy of the hold edge at 3 us + 4 us k
-  let tedge = 2.99e-6 + 4e-6*k
+  * the integral starts on the edge's own breakpoint, because from a point
+  * before it the first interval reaches across to a time point inside the
+  * edge and counts its current for the whole gap
+  let tedge = 2.9995e-6 + 4e-6*k
   let tsettled = 3.5e-6 + 4e-6*k
   let edge = 1e9
   meas tran edge integ supply from=$&tedge to=$&tsettled

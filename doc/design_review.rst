@@ -82,13 +82,13 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
    * - R12
      - Runs beyond the benches stopped with 'timestep too small' at the comparator fixture's bias node, and one stress case found no operating point.
      - Serious
-     - Fixture bias that does not stall the solver, and transients that converge at their operating point or start from complete initial conditions.
-     - ``make crossings`` (runs/crossings.txt), which also runs the sfdr bench.
+     - The fixture's supply and bias follow vdd, so every transient starts from zero with vdd, and the stress cases that fell back to a transient operating point start from .ic on the hold nodes. The stalls themselves turned out not to come from the fixture but from a NaN at clock edges that the gate-current part of the device model most likely causes (doc/failures.rst).
+     - ``make crossings`` (runs/crossings.txt), which also runs the sfdr bench. Open: the clock-edge stalls remain, and two sfdr crossings stalled (signoff/pending).
    * - R13
      - Probes through the thrumboot wrapper (xdut.xcore...) are not renamed to the extracted core's flat nets, so the startup bench and the stress scan would find nothing once the core has a layout.
      - Serious
      - Benches that probe or set inner nets instantiate clkgen and core at deck level. The stress scan accepts hierarchical and flat names and compares its device count with the schematic's.
-     - startup and stress benches on the extracted core, tests/stress.test.
+     - startup, noise and stress benches on the extracted core (signoff/thrumboot.toml lists the core's layout), tests/stress.test with a flat, extracted-style core and a device-count test.
    * - R14
      - A patch to the bootswitch schematic alone never reaches the extracted core that every row simulates.
      - Serious
@@ -113,12 +113,12 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
      - 40 mV over vdd at tt on clkgen nodes, 29 mV at fast in the core, with layout coupling still to come.
      - Minor
      - Dips and overshoots removed at their source (edge rates, order, sizes). The target is at most 25 mV at every corner and crossing.
-     - stress bench at every corner, ``make crossings``. The target is missed; the attempts and the best figure are in doc/failures.rst.
+     - stress bench at every corner on the extracted core, ``make crossings``. The target is missed; the attempts and the best figure are in doc/failures.rst and the target stands in signoff/pending.
    * - R19
      - LVS refuses ideal capacitors, so schematic-only runs lose the estimated wire loads once they leave the drawn blocks.
      - Minor
      - benches/wireloads.spice holds them for schematic-only runs. Every figure names the netlist it came from.
-     - bootswitch bench.
+     - bootswitch bench, whose wire loads are now the extracted cell's.
    * - R20
      - Neither the extraction nor the device models carry the n-well capacitance on the top plate of C_B, so the gate drive at slow is optimistic.
      - Minor

@@ -69,8 +69,14 @@ Input coupled onto the hold node
 Notch at the output pin
    A 0.4 um via pad on the new Metal1 output sat at the end of a 0.26 um wire that stopped 0.02 um short of the contact's Metal1, and the kit's deck reported M1.b. The output wire is now 0.4 um tall from the contact to the cell edge.
 
+Phase coupling in the drawn switch
+   On the first extracted core the stress bench read 107 mV over vdd at fast and 139 mV at slow, against 35 to 42 mV on the schematic. The trk wiring ran beside trk_n and trk_n_fast, which swing the other way, mostly as Metal2 columns at minimum space (about 0.22 fF/um), 3.4 fF each way per switch, and every trk edge kicked them past the rails through xclamp and xtrk_n_p. The cell now has one trk column for the upper row, the vdd track between trk and trk_n, and wider drain columns. Slow then read 57.7 mV, because boost_gate falls at the track edge while mid and the gate float, through about 1.2 fF of track coupling. The boot_bot track, which xreset holds at that edge, now lies between boost_gate and the mid and gate tracks, and xmid_hold is 1.5 um wide instead of 1 um (the layout alone stopped at 49.5 mV). The extracted core reads 44.3 mV at slow, 36.8 mV at tt and 29.2 mV at fast, and the limit at slow is now trk_n dipping at the sampling edge through 0.72 fF to trk.
+
+Column beside the input gate
+   Moving devices between the rows twice put the input device's gate column beside a long column from the upper row (first xcharge's vdd, then xboost's boost_gate), each adding about 1 fF to the gate. xinput now sits under the main switch's gate, so that their gate columns meet.
+
 Power at the fast corner
-   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26), and this version is the one in ip/clkgen.spice. The rest is set by the core: about 45 fF of wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors, and a short crowbar through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls.
+   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: about 45 fF of wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors, and a short crowbar through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls.
 
 Benches
 -------
@@ -83,6 +89,9 @@ Solver stalls and failed operating points
 
 Stress operating point at ff and -20 C
    The steps and enable cases of the stress bench fell back to a transient operating point at ff, 1.32 V and -20 C, because the hold nodes float in DC. Both cases now set outp and outn to the opposite extreme by .ic, and no case falls back at any corner.
+
+Hold-edge energy read high
+   The bootswitch bench integrated the supply from 10 ns before the hold edge. Where the simulator had no time point between that start and the edge, the first interval reached a point inside the edge and counted its current over the whole gap, about 38 fJ too much on the extracted cell at slow. The integral now starts on the edge's own breakpoint.
 
 Noise bench lost its figures
    Vectors made in one analysis plot are not visible from the next, so Ron, the pole and kT/C printed empty. Each figure is now carried between plots in a variable.

@@ -54,7 +54,9 @@ xdischarge mid trk_n_fast boot_bot vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * risen lifts the gate through xprotect while the charger still drains C_B
 xclamp mid trk_n vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 * holds mid, and through xprotect the gate, against the kicks of the track edge
-xmid_hold vdd mid vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* 1.5 um wide, because boost_gate falls while mid floats and the drawn wiring
+* couples it to mid and the gate
+xmid_hold vdd mid vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1
 
 * fast inverse of trk
 * xdischarge must open as soon as trk rises, or C_B drains through xboost,

@@ -21,9 +21,7 @@ xpb out b mid vdd sg13_lv_pmos w={wp} l={plength} ng=1
 xna out a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 xnb out b vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 * mid floats high when a is off, and b rising last would lift it above vdd
-* the hold capacitors on nodes that sit high are mim, because an nmos gate
-* there tunnels about 2.4 nA at fast
-xhold mid vss cap_cmim w=2u l=2u
+xhold vss mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 .ends clkgen_nor2
 
 * out = not(a and (b or c))
@@ -36,7 +34,7 @@ xnb low b vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 xnc low c vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 * low and mid float when their paths are off and would be kicked past the rails
 xhold_low vdd low vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xhold_mid mid vss cap_cmim w=2u l=2u
+xhold_mid vss mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 .ends clkgen_oai21
 
 * out = not(a and (b or (c and d)))
@@ -77,17 +75,17 @@ xd1b d1a gate_late vdd vss clkgen_delay plength=0.5u
 * track request, set only while bot is high and held by trk
 xreq gate_late bot trk reqn vdd vss clkgen_oai21
 xreqi reqn req vdd vss clkgen_inv
-xreq_hold req vss cap_cmim w=2u l=2u
+xreq_hold vss req vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
 * break before make
 xtrknor reqn trkb trkx vdd vss clkgen_nor2
 xtrkbuf1 trkx trkd vdd vss clkgen_inv wp=0.3u
 * trkd overshoots vdd at slow from the input edge of its small driver
-xtrkd_hold trkd vss cap_cmim w=2u l=2u
+xtrkd_hold vss trkd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xtrkbuf2 trkd trk vdd vss clkgen_inv wn=0.4u wp=1u
 xtrkbnor req trk trkbx vdd vss clkgen_nor2
 xtrkbbuf1 trkbx trkbd vdd vss clkgen_inv wp=0.3u
-xtrkbd_hold trkbd vss cap_cmim w=2u l=2u
+xtrkbd_hold vss trkbd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 * trkb drives only its wire, a large buffer would kick it past the rails
 xtrkbbuf2 trkbd trkb vdd vss clkgen_inv wn=0.15u wp=0.4u
 

@@ -20,7 +20,7 @@ namespace eval bootswitch {
         xtrk_n_fast_p    pmos 0.3  0.13 trk_n_fast trk        vdd        ch   rail
         xrelease_trk     pmos 0.6  0.13 release    trk        vdd        ch   rail
         xrelease_mid     pmos 0.6  0.13 boost_gate mid        release    ch   ch
-        xmid_hold        pmos 1    0.5  vdd        mid        vdd        rail rail
+        xmid_hold        pmos 1.5  0.5  vdd        mid        vdd        rail rail
         xclamp           pmos 0.3  0.13 mid        trk_n      vdd        ch   rail
         xfollow_trk      nmos 0.3  0.13 boost_gate trk        boot_bot   ch   ch
         xdischarge       nmos 0.5  0.13 mid        trk_n_fast boot_bot   ch   ch
@@ -39,6 +39,10 @@ namespace eval bootswitch {
     }
 
     # Metal3 tracks, lowest first
+    # vdd lies between trk and trk_n, and boot_bot, which xreset holds at the
+    # track edge, between boost_gate and the mid and gate tracks. Beside them,
+    # boost_gate added about 0.4 fF to mid and the gate, and it falls at the
+    # track edge while they float, which pulls them below ground.
     # where a column rising from the lower row and one falling from the upper
     # row share an x, the rising one must end on the lower track
     variable tracks {
@@ -47,9 +51,9 @@ namespace eval bootswitch {
         {vdd}
         {trk_n}
         {trk_n_fast}
-        {boot_bot}
-        {boost_gate}
         {release}
+        {boost_gate}
+        {boot_bot}
         {mid}
         {gate}
     }
@@ -65,14 +69,16 @@ namespace eval bootswitch {
     # column, because Metal2 columns at minimum space couple about 0.22 fF/um
     # and a trk edge through them kicks trk_n, trk_n_fast, mid and the gate
     # past the rails
+    # xtrk_n_fast_n's drain column lands on the trk_n_fast column that comes
+    # down from xdischarge, clear of the trk columns
     variable column_offset {
-        xtrk_n_n 1.0 xtrk_n_fast_n 1.0 xclamp 0.9 xdischarge 0.9 xrelease_mid 0.9
+        xtrk_n_n 1.0 xtrk_n_fast_n 1.975 xclamp 0.9 xdischarge 0.9 xrelease_mid 0.9
         xfollow_gate 0.9 xrelease 0.9 xboost 0.9
     }
 
     # extra space before a device, so that its columns clear or join the
     # columns that come down from the upper row
-    variable spacing {xreset 0.45 xinput 6.41}
+    variable spacing {xinput 5.885}
 
     # main switch with one diffusion contact a side and no Metal2 over it
     # Full contact rows with their Metal2 couple about 0.47 fF from in to out,

@@ -189,14 +189,31 @@ dict for {job result} $results {
 }
 set netlists [lsort -unique $netlists]
 
+# blocks that the configuration lists with a layout
+set drawn {}
+set channel [open [file join $root signoff thrumboot.toml] r]
+set cell ""
+foreach line [split [read $channel] \n] {
+    if {[regexp {^\s*\[\[} $line]} {
+        set cell ""
+    }
+    regexp {^\s*name\s*=\s*"([^"]+)"} $line -> cell
+    if {$cell ne "" && [regexp {^\s*layout\s*=\s*"([^"]+)"} $line -> path]} {
+        lappend drawn "$cell ($path)"
+    }
+}
+close $channel
+
 # record
 set channel [open $record w]
 puts $channel "# written by make crossings (benches/crossings.tcl)"
 puts $channel "date $date"
 puts $channel "commit $commit[expr {$dirty ? ", with uncommitted changes in the tree" : ""}]"
 puts $channel "netlists: [join $netlists {; }]"
-if {[llength [lsearch -all -inline -not -glob $netlists {Schematic of *}]] == 0} {
-    puts $channel "every run is on the schematic, because no block has a layout key yet"
+if {[llength $drawn] > 0} {
+    puts $channel "extracted from their layout: [join $drawn {, }]; every other block is a schematic"
+} else {
+    puts $channel "every run is on the schematic, because no block has a layout key"
 }
 puts $channel ""
 puts $channel [format "%-13s %-7s %-5s %-5s %-9s %-4s" corner process vdd temp passives hbt]

@@ -61,7 +61,7 @@ Gate drive lost to the gate wiring
    The first extraction of the bootswitch cell put 6.7 fF of wiring on the gate, 4.2 fF on mid and 6.1 fF on boost_gate, against the 1.5 fF that the bench estimated for the gate and nothing for the other two. All three are charged from C_B as the gate rises, at 7 to 11 mV of drive per femtofarad, so the extracted switch read 0.834 V of gate drive at slow against the 0.85 V row (0.895 V at tt, bootswitch bench on the extracted cell). C_B grew from 10 um to 12 um square (about 220 fF, ten times the gate node with its wiring and wells). The extracted switch now reads 0.899 V at slow, 0.972 V at tt and 1.014 V at fast.
 
 Gate drive at the crossings
-   With the 10 um C_B, the bootswitch bench missed its 0.85 V gate-drive row at two crossings on the schematic, 0.789 V at ff, 1.08 V and 85 C and 0.846 V with ss devices and bcs passives. Leakage of the boosted nodes at 85 C drains C_B during the 2 us track. The 12 um C_B meets both (0.861 V and 0.907 V, runs/crossings.txt).
+   With the 10 um C_B, the bootswitch bench missed its 0.85 V gate-drive row at two crossings on the schematic, 0.789 V at ff, 1.08 V and 85 C and 0.846 V with ss devices and bcs passives. Leakage of the boosted nodes at 85 C drains C_B during the 2 us track. The 12 um C_B met both (0.861 V and 0.907 V) until the bench's wire loads were set from the extracted cell and xmid_hold grew, after which it read 0.800 V and 0.842 V. C_B is now 14 um square (about 300 fF), which reads 0.862 V and 0.897 V there (runs/crossings.txt) and 0.926 V at slow.
 
 Input coupled onto the hold node
    The extracted core read 0.72 LSB of held error at fast against 0.50 LSB on the schematic (core bench). A full-scale input move during hold stepped the held value by 0.52 mV, through 0.47 fF from in to out inside the bootswitch cell. Deleting those capacitors from the extracted netlist restored the schematic figure. They came from the main switch's own contact rows with Metal2 over them, not from the Metal4 input column beside it. The main switch now has one contact a side with no Metal2 above, and its two terminals leave in opposite directions on Metal1. The cell's in-to-out coupling fell to 0.050 fF and the held error at fast to 0.495 LSB.

@@ -10,10 +10,11 @@
 xmain in gate out vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * bootstrap capacitor
-* about 220 fF, ten times the 20 to 25 fF that the gate node carries with its
-* wiring and wells, so that (C_B VDD - Cp_g Vin)/(C_B + Cp) keeps the drive
-* above 0.85 V at slow, -20 C and 1.0 V in
-xcb boot_top boot_bot cap_cmim w=12u l=12u
+* about 300 fF, twelve times the 20 to 25 fF that the gate node carries with
+* its wiring and wells, so that (C_B VDD - Cp_g Vin)/(C_B + Cp) keeps the drive
+* above 0.85 V at slow and at the crossings, where leakage of the boosted
+* nodes at 85 C and 1.08 V drains C_B during track
+xcb boot_top boot_bot cap_cmim w=14u l=14u
 
 * charger, gated by the switch gate, well on boot_top so that it stays off in track
 xcharge boot_top gate vdd boot_top sg13_lv_pmos w=0.3u l=0.13u ng=1

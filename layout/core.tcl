@@ -94,7 +94,7 @@ namespace eval bootswitch {
     variable row_gap 0.3
 
     # C_B and the pin columns left of the rows
-    variable cap_size 12
+    variable cap_size 14
     variable cap_bottom 0.6
     variable tap_column [expr {$cap_size + 2.0}]
     variable trk_column [expr {$cap_size + 2.8}]

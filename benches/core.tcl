@@ -1,23 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-proc fail {message} {
-    puts stderr "core: $message"
-    exit 1
-}
+set bench core
+source [file join $root benches environment.tcl]
 
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $env($name)
-}
-
-set directory [file normalize [setting SIGNOFF_DIR]]
-set header [file normalize [setting SIGNOFF_HEADER]]
-set cells [file normalize [setting SIGNOFF_NETLIST]]
-set vdd [setting SIGNOFF_VDD]
-set kit [file join [setting PDK_ROOT] ihp-sg13g2]
 set load [file join $root benches comparator.spice]
 set coupling [file join $root tcl coupling.tcl]
 if {![string is double -strict $vdd] || $vdd <= 0} {

@@ -1,25 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl stress.tcl]
 
-proc fail {message} {
-    puts stderr "stress: $message"
-    exit 1
-}
+set bench stress
+source [file join $root benches environment.tcl]
 
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-    return $env($name)
-}
-
-set directory [file normalize [setting SIGNOFF_DIR]]
-set header [file normalize [setting SIGNOFF_HEADER]]
-set cells [file normalize [setting SIGNOFF_NETLIST]]
-set vdd [setting SIGNOFF_VDD]
 set corner [setting SIGNOFF_CORNER]
-set kit [file join [setting PDK_ROOT] ihp-sg13g2]
 set top [file join $root benches toplevel.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]

@@ -77,7 +77,7 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
    * - R11
      - At slow every hold edge drew about 55 uW for 30 ns (1.8 pJ a sample), because the boost PMOS stayed on while the charger and the gate pull-down conducted. Power read 0.465 uW at slow.
      - Serious
-     - The boost gate is lifted to vdd from the clock phase (xrelease_trk and xrelease_mid in series), so no series path from vdd to vss exists at the hold edge.
+     - The boost gate is lifted to vdd from the clock phase (xrelease_trk and xrelease_mid in series), so the 30 ns path through the charger is gone. A path through the release pair, xfollow_gate and xreset still conducts for about 2 ns while the gate falls, about 44 fJ a switch and edge at fast. Releasing on the gate instead of mid removes that overlap but lets C_B drain longer and raised the edge energy at tt from 0.114 to 0.149 pJ, so the release stays on mid.
      - bootswitch bench (edge_energy_pj, boost_gate_min_v) and power bench at every corner.
    * - R12
      - Runs beyond the benches stopped with 'timestep too small' at the comparator fixture's bias node, and one stress case found no operating point.

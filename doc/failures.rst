@@ -76,13 +76,13 @@ Column beside the input gate
    Moving devices between the rows twice put the input device's gate column beside a long column from the upper row (first xcharge's vdd, then xboost's boost_gate), each adding about 1 fF to the gate. xinput now sits under the main switch's gate, so that their gate columns meet.
 
 Power at the fast corner
-   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a short crowbar through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. The design as built reads 0.093 uW at slow, 0.130 uW at tt and 0.246 uW at fast (power bench, extracted core with the 14 um C_B, 2026-12-25), so the target is missed at fast and stands in signoff/pending.
+   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. The design as built reads 0.093 uW at slow, 0.130 uW at tt and 0.246 uW at fast (power bench, extracted core with the 14 um C_B, 2026-12-25), so the target is missed at fast and stands in signoff/pending.
 
 Benches
 -------
 
 Transient stalls at clock edges
-   About one transient in fifty stops with "timestep too small" between 0.6 and 3 ns into a clk edge, at every corner and on the schematic as well as the extracted core. In 180 mismatch runs of the clkgen bench at slow, four stalled. Two of the five sfdr crossings runs (262 edges each) stalled, at ff 1.08 V 85 C and at ss devices with bcs passives, and three of 30 offset runs at slow stalled on the schematic core. A matrix dump after a stall holds NaN throughout. The node that ngspice names (ibias, clk, xclk.gaten) is only the first that its convergence test reaches, and the comparator fixture is not the cause, because the offset bench without it still stalls. The event is chaotic: a change of 0.03% in an unrelated wire capacitor, or any other change of the step sequence, moves or removes it. gmin, KLU, itl4 up to 100, rshunt of 1e12 and 1e14, trtol of 1, a 2 ns maximum step, trapezoidal integration and a resistor bias each left stalls in a wider sample. The same 180 clkgen runs with the gate-tunnelling switch of the PSP model cards turned off (swigate = 0 in a local copy of the kit's model cards, used for that diagnosis only) did not stall once, so the NaN most likely comes from the gate-current part of the model near a bias that a Newton iterate can land on. A second local copy with the NMOS gate-current curvature factor GC3 set to zero, a parameter that enters only the gate-current expressions of PSP103, made every one of those runs stall at its first clk edge, with the same NaN, and so does that copy applied to the NMOS of the inverters alone. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol let that case run through. The kit's model cards are what every figure uses, so the stall stays open. Each run uses fixed seeds, so a given netlist either stalls or runs through on every repeat. On the final netlist one offset run at slow and the startup run at tt stall, and both rows stand in signoff/pending with the reason "tool:".
+   About one transient in fifty stops with "timestep too small" between 0.6 and 3 ns into a clk edge, at every corner and on the schematic as well as the extracted core. In 180 mismatch runs of the clkgen bench at slow, four stalled. Two of the five sfdr crossings runs (262 edges each) stalled, at ff 1.08 V 85 C and at ss devices with bcs passives, and three of 30 offset runs at slow stalled on the schematic core. A matrix dump after a stall holds NaN throughout. The node that ngspice names (ibias, clk, xclk.gaten) is only the first that its convergence test reaches, and the comparator fixture is not the cause, because the offset bench without it still stalls. The event is chaotic: a change of 0.03% in an unrelated wire capacitor, or any other change of the step sequence, moves or removes it. gmin, KLU, itl4 up to 100, rshunt of 1e12 and 1e14, trtol of 1, a 2 ns maximum step, trapezoidal integration and a resistor bias each left stalls in a wider sample. The same 180 clkgen runs with the gate-tunnelling switch of the PSP model cards turned off (swigate = 0 in a local copy of the kit's model cards, used for that diagnosis only) did not stall once, so the NaN most likely comes from the gate-current part of the model near a bias that a Newton iterate can land on. A second local copy with the NMOS gate-current curvature factor GC3 set to zero, a parameter that enters only the gate-current expressions of PSP103, made every one of those 180 runs stall at its first clk edges (the one examined shows the same NaN), and so does that copy applied to the NMOS of the inverters alone. The model rebuilt with OpenVAF from the kit's Verilog-A source runs through that case once its gate-channel current (Igc0 in PSP103_module.include) is zero, while removing the overlap currents or the source-drain partition of the channel current changes nothing. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol let that case run through. The kit's model cards are what every figure uses, so the stall stays open. Each run uses fixed seeds, so a given netlist either stalls or runs through on every repeat. On the final netlist one offset run at slow and the startup run at tt stall, and both rows stand in signoff/pending with the reason "tool:".
 
 Solver stalls and failed operating points
    The comparator fixture's bias node stalled the solver at slow in the offset, startup and sfdr benches, and some mismatch draws and the clk-high start found no operating point. The fixture now has 1 pF of bias decoupling, the [spice] options hold abstol 1e-11, the transient benches start from zero with uic, and the startup bench gives the clock phases as nodesets so that its initial conditions hold at t = 0.

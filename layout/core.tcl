@@ -606,6 +606,9 @@ proc bootswitch::draw {} {
 }
 
 namespace eval core {
+    # snap, rect and pin come from the bootswitch
+    namespace path ::bootswitch
+
     # hold-capacitor units, 2 rows by 4 columns
     variable unit 16.28
     variable plate 17.48
@@ -643,28 +646,9 @@ namespace eval core {
 
 # drawing helpers, all in um
 
-proc core::snap {value} {
-    return [format %.3f [expr {round($value*200.0)/200.0}]]
-}
-
-proc core::rect {layer x0 y0 x1 y1} {
-    set left [snap [expr {min($x0, $x1)}]]
-    set right [snap [expr {max($x0, $x1)}]]
-    set bottom [snap [expr {min($y0, $y1)}]]
-    set top [snap [expr {max($y0, $y1)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
 # side is -1 for the P half on the left and +1 for the N half, u runs outward
 proc core::srect {side layer u0 y0 u1 y1} {
     rect $layer [expr {$side*$u0}] $y0 [expr {$side*$u1}] $y1
-}
-
-proc core::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
 }
 
 # one via level centred on x y, with its metal pads

@@ -59,7 +59,7 @@ The specification's rows come from `signoff run signoff/thrumboot.toml`, run on 
 | power (uW) | at most 1 at tt | 0.130 | 0.093 | 0.246 | extracted core |
 | core held_error (LSB, signoff/core.toml) | at most 1 | 0.45 | 0.39 | 0.51 | extracted core alone |
 
-One offset run at slow and the startup run at tt stop with "timestep too small" at a clock edge, where the kit's PSP103 model returns NaN. doc/failures.rst describes the stall, and both rows stand in signoff/pending with the reason "tool:". Their figures above come from the runs that completed (offset) and from the same bench on the schematic core (startup at tt). The model rows are not measured because the model is not built. `make converge` reran function and sfdr at tt on the schematic with reltol 1e-5, trtol 0.7 and a tenth of the output step (runs/converge.txt). The held error moved by 0.0002 LSB and SFDR by 0.28 dB, inside the 0.1 LSB and 0.5 dB that the figures need.
+One offset run at slow and the startup run at tt stop with "timestep too small" at a clock edge, where the kit's PSP103 model returns NaN. doc/failures.rst describes the stall, and both rows stand in signoff/pending with the reason "tool:". Their figures above come from the runs that completed (offset) and from the same bench on the schematic core (startup at tt). Another draw of 30 offset samples at slow on the extracted core (`--seed 2`) runs through and reads 0.066 mV, mean plus 3 sigma. The model rows are not measured because the model is not built. `make converge` reran function and sfdr at tt on the schematic with reltol 1e-5, trtol 0.7 and a tenth of the output step (runs/converge.txt). The held error moved by 0.0002 LSB and SFDR by 0.28 dB, inside the 0.1 LSB and 0.5 dB that the figures need.
 
 The block benches have rows of the project's own in signoff/thrumboot.toml. Both run on schematics, the bootswitch with the wire loads of its extracted cell (benches/wireloads.spice) and an estimate of its n-well.
 

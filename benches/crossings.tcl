@@ -60,13 +60,22 @@ if {[catch {exec signoff validate $config 2>@1} message]} {
     fail "$config does not validate: $message"
 }
 
-# stretch rows gate nothing, so their misses are printed but fail no run
-set stretch {}
-foreach path [glob signoff/*.toml] {
+# text after each [[table]] header of a configuration, up to the next header
+proc tables {path table} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    foreach block [lrange [split [string map {"\[\[spec\]\]" \x01} $text] \x01] 1 end] {
+    set found {}
+    foreach block [lrange [split [string map [list "\[\[$table\]\]" \x01] $text] \x01] 1 end] {
+        lappend found [lindex [split [string map {"\[\[" \x02} $block] \x02] 0]
+    }
+    return $found
+}
+
+# stretch rows gate nothing, so their misses are printed but fail no run
+set stretch {}
+foreach path [glob signoff/*.toml] {
+    foreach block [tables $path spec] {
         if {[regexp -line {^\s*stretch\s*=\s*true} $block] && [regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> name]} {
             lappend stretch $name
         }
@@ -191,18 +200,11 @@ set netlists [lsort -unique $netlists]
 
 # blocks that the configuration lists with a layout
 set drawn {}
-set channel [open [file join $root signoff thrumboot.toml] r]
-set cell ""
-foreach line [split [read $channel] \n] {
-    if {[regexp {^\s*\[\[} $line]} {
-        set cell ""
-    }
-    regexp {^\s*name\s*=\s*"([^"]+)"} $line -> cell
-    if {$cell ne "" && [regexp {^\s*layout\s*=\s*"([^"]+)"} $line -> path]} {
+foreach block [tables signoff/thrumboot.toml cell] {
+    if {[regexp -line {^\s*name\s*=\s*"([^"]+)"} $block -> cell] && [regexp -line {^\s*layout\s*=\s*"([^"]+)"} $block -> path]} {
         lappend drawn "$cell ($path)"
     }
 }
-close $channel
 
 # record
 set channel [open $record w]

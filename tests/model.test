@@ -1,0 +1,198 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set work [file join $root build model-test [pid]]
+source [file join $root tcl dft.tcl]
+
+file delete -force $work
+file mkdir $work
+
+proc tool {name} {
+    set path [auto_execok $name]
+    if {$path eq ""} {
+        error "$name is not on PATH"
+    }
+    return $path
+}
+
+proc case {name} {
+    file join $::cases $name.par
+}
+
+# compiled once, on first use
+proc image {name} {
+    set path [file join $::work $name.vvp]
+    if {![file exists $path]} {
+        set sources [list [file join $::root model thrumboot.sv] [file join $::root model $name.sv]]
+        exec {*}[tool iverilog] -g2012 -o $path {*}$sources 2>@1
+    }
+    return $path
+}
+
+# exit status and output of one vvp run
+proc run {name args} {
+    set status [catch {exec {*}[tool vvp] -n [image $name] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "vvp did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    list $status $output
+}
+
+proc record {name params args} {
+    set out [file join $::work $name.txt]
+    file delete $out
+    lassign [run record +params=[case $params] +out=$out {*}$args] status output
+    if {$status != 0} {
+        error "record $name ended with status $status: $output"
+    }
+    dft::read_record $out
+}
+
+# held differential value of strobe k = 3..130 for the 128-point record at bin 61,
+# through a first-order track of time constant tau
+proc ideal {gain tau t_bot} {
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * 61.0 / 128.0 * 250e3}]
+    set attenuation [expr {1.0 / sqrt(1.0 + ($omega * $tau) ** 2)}]
+    set lag [expr {atan($omega * $tau)}]
+    set samples {}
+    for {set k 3} {$k < 131} {incr k} {
+        set instant [expr {2.101e-6 + $t_bot + 4e-6 * $k}]
+        lappend samples [expr {$gain * 0.8 * $attenuation * sin($omega * $instant - $lag)}]
+    }
+    return $samples
+}
+
+proc worst_difference {first second} {
+    if {[llength $first] != [llength $second]} {
+        error "records of [llength $first] and [llength $second] samples"
+    }
+    set worst 0.0
+    foreach a $first b $second {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+proc fails_with {pattern name args} {
+    lassign [run $name {*}$args] status output
+    list [expr {$status != 0}] [regexp -- $pattern $output]
+}
+
+# self-checking testbench
+
+test model-1.1 {the testbench passes every check} -body {
+    lassign [run thrumboot_tb +params=[case model_tb]] status output
+    list $status [regexp -line {^PASS thrumboot_tb$} $output] [regexp -line {^FAIL} $output]
+} -result {0 1 0}
+
+test model-1.2 {the testbench stops without its parameter file} -body {
+    fails_with {cannot open parameter file .*model_absent\.par} thrumboot_tb +params=[case model_absent]
+} -result {1 1}
+
+# known answers through the record driver
+
+test model-2.1 {offset cancels, gain and track lag show on every strobe} -body {
+    set samples [record linear model_linear +points=128 +bin=61 +noise=0]
+    set expected [ideal 1.002 [expr {(500.0 + 700.0) * 1e-12}] 1.5e-9]
+    set worst [worst_difference $samples $expected]
+    expr {$worst < 0.5e-6 ? "within" : "off by $worst V"}
+} -result within
+
+test model-2.2 {a cubic pedestal gives its third harmonic and even terms cancel} -body {
+    set result [dft::analyze [record cubic model_cubic +points=128 +bin=61 +noise=0] 128 61]
+    set pi [expr {acos(-1.0)}]
+    set omega [expr {2.0 * $pi * 61.0 / 128.0 * 250e3}]
+    set side [expr {0.4 / sqrt(1.0 + ($omega * 1.2e-9) ** 2)}]
+    set cubic 8e-3
+    set expected [expr {20.0 * log10((2.0 * $side + 1.5 * $cubic * $side ** 3) / (0.5 * $cubic * $side ** 3))}]
+    list [dict get $result spur_bin] [expr {abs([dict get $result sfdr_dbc] - $expected) < 0.5}] \
+        [expr {abs([dict get $result thd_db] - $expected) < 0.5}]
+} -result {55 1 1}
+
+test model-2.3 {kT/C noise of both sides shows in the differential record} -body {
+    set quiet [record linear model_linear +points=128 +bin=61 +noise=0]
+    set noisy [record noisy model_linear +points=128 +bin=61 +noise=1 +seed=3]
+    set sum 0.0
+    foreach a $noisy b $quiet {
+        set sum [expr {$sum + ($a - $b) ** 2}]
+    }
+    set rms [expr {sqrt($sum / 128)}]
+    set expected [expr {sqrt(2.0 * 1.380649e-23 * 300 / 1e-12)}]
+    expr {abs($rms / $expected - 1.0) < 0.2 ? "within" : "rms $rms V against $expected V"}
+} -result within
+
+test model-2.4 {a seed repeats its draws and another seed does not} -body {
+    set first [record noisy model_linear +points=128 +bin=61 +noise=1 +seed=3]
+    set again [record again model_linear +points=128 +bin=61 +noise=1 +seed=3]
+    set other [record other model_linear +points=128 +bin=61 +noise=1 +seed=4]
+    list [worst_difference $first $again] [expr {[worst_difference $first $other] > 1e-6}]
+} -result {0.0 1}
+
+# parameter files and plusargs that must stop the run
+
+test model-3.1 {a missing parameter file} -body {
+    fails_with {cannot open parameter file .*model_absent\.par} record \
+        +params=[case model_absent] +out=[file join $work absent.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.2 {no parameter file given} -body {
+    fails_with {no parameter file given} record +out=[file join $work none.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.3 {a value that is not a plain number} -body {
+    fails_with {model_garbled\.par:6: value of c_hold is not a finite number: "1p"} record \
+        +params=[case model_garbled] +out=[file join $work garbled.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.4 {a missing key} -body {
+    fails_with {model_missing_key\.par: key t_bot missing} record \
+        +params=[case model_missing_key] +out=[file join $work missing.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.5 {an unknown key} -body {
+    fails_with {model_unknown_key\.par:13: unknown key ron_5} record \
+        +params=[case model_unknown_key] +out=[file join $work unknown.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.6 {a repeated key} -body {
+    fails_with {model_duplicate_key\.par:16: key ped_1 repeated from line 14} record \
+        +params=[case model_duplicate_key] +out=[file join $work duplicate.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.7 {a hold capacitance of zero} -body {
+    fails_with {model_nonpositive\.par: key c_hold must be positive} record \
+        +params=[case model_nonpositive] +out=[file join $work nonpositive.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.8 {an overflowing value} -setup {
+    set path [file join $work overflow.par]
+    set channel [open [case model_linear]]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [string map {"ped_0 1e-3" "ped_0 1e999"} $text]
+    close $channel
+} -body {
+    fails_with {overflow\.par:13: value of ped_0 is not a finite number} record \
+        +params=$path +out=[file join $work overflow.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.9 {record plusargs that are missing or garbled} -body {
+    set params +params=[case model_linear]
+    set out +out=[file join $work plusargs.txt]
+    list [fails_with {\+out is required} record $params +points=8 +bin=3] \
+        [fails_with {\+points must be a positive integer, got "12x"} record $params $out +points=12x +bin=3] \
+        [fails_with {\+bin=4 is not below half of \+points=8} record $params $out +points=8 +bin=4] \
+        [fails_with {\+noise must be 0 or 1, got "2"} record $params $out +points=8 +bin=3 +noise=2] \
+        [fails_with {\+seed must be an integer, got "x"} record $params $out +points=8 +bin=3 +seed=x]
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+
+file delete -force $work
+cleanupTests

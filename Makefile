@@ -1,11 +1,12 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
 MAGIC ?= magic
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout signoff converge crossings clean
+.PHONY: sim test unit layout rules signoff converge crossings clean
 
 SIMDIR := build/signoff/thrumboot.sim
 
@@ -17,7 +18,7 @@ sim:
 	@cat $(SIMDIR).sfdr/spec/sfdr/tt/held.txt | tr '\n' ' '; echo
 	@cat $(SIMDIR).sfdr/spec/sfdr/tt/post.log
 
-test: unit layout signoff
+test: unit layout rules signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -28,6 +29,10 @@ layout:
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
 	test -s build/layout/core.gds
+
+# LU.b and wide-metal spacing on the built core
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
 
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval dft {
-    namespace export analyze read_record spectrum
+    namespace export analyze read_record relative spectrum
 }
 
 proc dft::check_record {samples length fundamental} {
@@ -186,6 +186,22 @@ proc dft::analyze {samples length fundamental} {
         fundamental_bin $fundamental \
         spur_bin $spur_bin \
         harmonic_bins $harmonics
+}
+
+# bins 1..N/2 in dB against the fundamental; an empty bin reads as -400 dB
+proc dft::relative {samples length fundamental} {
+    check_record $samples $length $fundamental
+    set power [spectrum $samples]
+    set signal [lindex $power $fundamental]
+    if {$signal <= 0.0} {
+        error "no power in the fundamental bin $fundamental"
+    }
+    set levels {}
+    for {set k 1} {$k <= $length / 2} {incr k} {
+        set value [lindex $power $k]
+        lappend levels [expr {$value > 0.0 ? 10.0 * log10($value / $signal) : -400.0}]
+    }
+    return $levels
 }
 
 # one number a line; blank lines and lines starting with # are skipped

@@ -57,6 +57,20 @@ test dft-1.4 {harmonics 2 to 9 fold into the first Nyquist zone} -body {
     dict get [dft::analyze [record dft_h3_70] 128 61] harmonic_bins
 } -result {6 55 12 49 18 43 24 37}
 
+test dft-1.5 {relative spectrum puts the fundamental at 0 dB and the harmonic at -70 dB} -body {
+    set levels [dft::relative [record dft_h3_70] 128 61]
+    list [llength $levels] [near [lindex $levels 60] 0.0 1e-9] [near [lindex $levels 54] -70.0 0.1] \
+        [expr {[lindex $levels 40] < -200.0}]
+} -result {64 1 1 1}
+
+test dft-1.6 {relative spectrum of a -64 dBc spur does not read as -70 dB} -body {
+    near [lindex [dft::relative [record dft_h3_64] 128 61] 54] -64.0 0.1
+} -result 1
+
+test dft-1.7 {relative spectrum of a truncated record fails} -body {
+    dft::relative [record dft_truncated] 128 61
+} -returnCodes error -match glob -result {record holds * samples, expected exactly 128}
+
 # worst spur in both orders
 
 test dft-2.1 {larger spur below the harmonic is picked} -body {

@@ -1,0 +1,695 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl fit.tcl]
+source [file join $root tcl dft.tcl]
+source [file join $root tcl stress.tcl]
+
+set bench model
+source [file join $root benches environment.tcl]
+
+set corner [setting SIGNOFF_CORNER]
+set temp [setting SIGNOFF_TEMP]
+set top [file join $root benches toplevel.spice]
+set load [file join $root benches comparator.spice]
+set harness [file join $root benches harness.spice]
+set sources [list [file join $root model thrumboot.sv] [file join $root model record.sv]]
+if {![string is double -strict $vdd] || $vdd <= 0} {
+    fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
+}
+if {![string is double -strict $temp] || $temp <= -273.15} {
+    fail "SIGNOFF_TEMP is not a temperature: \"$temp\""
+}
+foreach path [list $header $cells $top $load $harness {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+
+# bench clock as in benches/sfdr.sp: clk mid-swing rising at 101 ns and falling
+# at 2.101 us, every 4 us; en from 21 ns
+set period 4e-6
+set clock_fall 2.101e-6
+set strobe 3.1e-6
+set warmup 3
+set center 0.6
+set source_ohms 500.0
+set fs 250e3
+set amplitude 0.4
+set order 4
+
+# per-side deviations from the centre: nine levels from 0.2 to 1.0 V
+set deviations {0.4 0.3 0.2 0.1}
+
+# steps in the middle of track, differential
+# the source repeats its value every 0.1 ns for 30 ns after each step: every
+# pwl point is a breakpoint, which holds the time step near 0.01 ns where the
+# hold node settles, and a coarse step there overshoots
+set step 0.004
+set step_time 1.1e-6
+set step_edge 0.5e-9
+set step_fit {1e-9 30e-9}
+set step_grid 0.1e-9
+
+# each level is set here in the hold before its track, after the strobe
+set change_time 3.2e-6
+set edge 2e-9
+
+# droop: held values and inputs a side, input moved once the lower plates are back at ground
+# every held value is first kept for settle clocks, because the drain of the
+# comparator fixture's cut-off input device recovers over tens of microseconds
+# after the held difference changes and, through its gate-drain capacitance,
+# moves the hold node by up to 14 uV/us, which no leakage table can carry
+set droop_held {1.0 0.8 0.6 0.4 0.2}
+set droop_settle 8
+set droop_input {0.2 0.6 1.0}
+set droop_move 2.15e-6
+set droop_window {2.3e-6 4.05e-6}
+
+# records: 128 strobed samples at 61/128 fs on transistors and model, a slow
+# one at 1/128 fs to tell static spurs from dynamic ones, 4096 points of model
+set points 128
+set fast_bin 61
+set slow_bin 1
+set long_points 4096
+set long_bin 1951
+set seed 1
+
+proc fmt {value} {
+    format %.9g $value
+}
+
+proc clock_edge {k} {
+    global clock_fall period
+    expr {$clock_fall + $k * $period}
+}
+
+proc pwl {points} {
+    set text "pwl("
+    set count 0
+    foreach {time value} $points {
+        if {$count > 0 && $count % 4 == 0} {
+            append text "\n+ "
+        }
+        append text "[fmt $time] [fmt $value] "
+        incr count
+    }
+    return "[string trim $text])"
+}
+
+# levels a side: p at centre + deviation, n at centre - deviation, one per clock
+# from clock k0, each set at change_time of the clock before
+proc staircase {deviations k0} {
+    global center period change_time edge
+    set first [lindex $deviations 0]
+    set p [list 0 [expr {$center + $first}]]
+    set n [list 0 [expr {$center - $first}]]
+    set k $k0
+    set previous $first
+    foreach deviation $deviations {
+        set change [expr {$change_time + ($k - 1) * $period}]
+        if {$deviation != $previous} {
+            lappend p $change [expr {$center + $previous}] [expr {$change + $edge}] [expr {$center + $deviation}]
+            lappend n $change [expr {$center - $previous}] [expr {$change + $edge}] [expr {$center - $deviation}]
+        }
+        set previous $deviation
+        incr k
+    }
+    list $p $n
+}
+
+proc write_deck {name inp inn saves stop} {
+    global header cells top load harness
+    set channel [open $name.sp w]
+    puts $channel "thrumboot model: $name"
+    puts $channel ".include $header"
+    puts $channel ".include $cells"
+    puts $channel ".include $top"
+    puts $channel ".include $load"
+    puts $channel ""
+    puts $channel "vdd vdd 0 pwl(0 0 10n {vdd})"
+    puts $channel "vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)"
+    puts $channel "ven ens 0 pwl(0 0 20n 0 22n {vdd})"
+    puts $channel "vinp inps 0 $inp"
+    puts $channel "vinn inns 0 $inn"
+    puts $channel ".include $harness"
+    puts $channel ""
+    puts $channel ".control"
+    puts $channel "save $saves"
+    # from zero at power-up, because the hold nodes float in dc
+    puts $channel "tran 50n [fmt $stop] uic"
+    puts $channel "set wr_singlescale"
+    puts $channel "set wr_vecnames"
+    puts $channel "option numdgt=9"
+    puts $channel "wrdata $name.data $saves"
+    puts $channel "quit 0"
+    puts $channel ".endc"
+    puts $channel ".end"
+    close $channel
+}
+
+# up to three ngspice runs at once, each on one thread
+# each run writes its exit status to a file, which is polled, because pipes to
+# parallel children were seen to report their end only when the last one ended
+proc run_decks {runs} {
+    set queue $runs
+    set running {}
+    set seconds [dict create]
+    set failure ""
+    while {[llength $queue] > 0 || [llength $running] > 0} {
+        while {[llength $running] < 3 && [llength $queue] > 0} {
+            set queue [lassign $queue name]
+            file delete -force $name.data $name.log $name.err $name.status
+            exec sh -c {ngspice -b -o "$1.log" "$1.sp" > "$1.err" 2>&1; echo $? > "$1.status"} sh $name &
+            dict set seconds $name [clock milliseconds]
+            lappend running $name
+        }
+        after 200
+        foreach name $running {
+            if {[file exists $name.status]} {
+                set channel [open $name.status r]
+                set status [string trim [read $channel]]
+                close $channel
+                if {$status eq ""} continue
+                dict set seconds $name [expr {([clock milliseconds] - [dict get $seconds $name]) / 1000.0}]
+                set running [lsearch -all -inline -exact -not $running $name]
+                # the runs still going are left to end, so none outlives the bench
+                if {$status ne "0" && $failure eq ""} {
+                    set failure "$name: ngspice exited with status $status, see [file join [pwd] $name.log]"
+                    set queue {}
+                }
+            }
+        }
+    }
+    if {$failure ne ""} {
+        fail $failure
+    }
+    foreach name $runs {
+        check_log $name
+        puts [format "run %-10s %6.1f s" $name [dict get $seconds $name]]
+    }
+}
+
+proc check_log {name} {
+    if {![file readable $name.log]} {
+        fail "$name: ngspice left no log"
+    }
+    set channel [open $name.log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?i)^\s*error} {timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}} {
+        if {[regexp -line -- $pattern $text line]} {
+            fail "$name: ngspice reported \"[string trim $line]\", see [file join [pwd] $name.log]"
+        }
+    }
+}
+
+proc read_run {name stop} {
+    if {[catch {stress::read_table $name.data} table]} {
+        fail "$name: $table"
+    }
+    set last [lindex [dict get $table time] end]
+    if {$last < $stop - 1e-9} {
+        fail "$name: waveforms end at $last s, expected $stop s"
+    }
+    return $table
+}
+
+proc column {table name} {
+    if {![dict exists $table $name]} {
+        fail "no column $name in the waveform table"
+    }
+    dict get $table $name
+}
+
+# value of a column at time t, from the points within span of it
+proc value_at {table name t {span 100e-9}} {
+    lassign [fit::window [column $table time] [column $table $name] [expr {$t - $span}] [expr {$t + $span}]] times values
+    fit::sample $times $values $t
+}
+
+# a phase falling mid-swing near the clk edge of clock k
+proc falling {table name k} {
+    global vdd
+    set edge [clock_edge $k]
+    lassign [fit::window [column $table time] [column $table $name] [expr {$edge - 5e-9}] [expr {$edge + 30e-9}]] times values
+    fit::crossing $times $values [expr {$vdd / 2.0}] fall [expr {$edge - 5e-9}]
+}
+
+proc bot_fall {table k} {
+    falling $table bot $k
+}
+
+proc sine {bin length t sign} {
+    global center amplitude fs
+    set w [expr {2.0 * acos(-1.0) * $bin * $fs / $length}]
+    list [expr {$center + $sign * $amplitude * sin($w * $t)}] [expr {$sign * $amplitude * $w * cos($w * $t)}]
+}
+
+proc write_table {path columns rows} {
+    set channel [open $path w]
+    puts $channel "# [join $columns { }]"
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+proc span {values} {
+    set values [lsort -real $values]
+    list [lindex $values 0] [lindex $values end]
+}
+
+# fitted polynomial at 81 points from 0.2 to 1.0 V, for its extremes
+proc curve {coefficients} {
+    global center amplitude
+    set values {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set v [expr {$center - $amplitude + 2.0 * $amplitude * $i / 80.0}]
+        lappend values [fit::evaluate $coefficients $v $center]
+    }
+    return $values
+}
+
+# ngspice reads .spiceinit and writes its tables in the working directory
+file mkdir $directory
+cd $directory
+file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $directory .spiceinit]
+set channel [open [file join $directory .spiceinit] a]
+puts $channel "set num_threads=1"
+close $channel
+set env(PDK) ihp-sg13g2
+
+# track run: one level a clock, a step in the middle of each track
+set levels {}
+foreach deviation $deviations {
+    lappend levels $deviation [expr {-$deviation}]
+}
+lappend levels 0.0
+set levels [lsort -real -decreasing $levels]
+set track(p) [list 0 [expr {$center + [lindex $levels 0]}]]
+set track(n) [list 0 [expr {$center - [lindex $levels 0]}]]
+set k $warmup
+foreach deviation $levels {
+    set change [expr {$change_time + ($k - 1) * $period}]
+    set at [expr {$step_time + $k * $period}]
+    foreach side {p n} sign {1 -1} {
+        set level [expr {$center + $sign * $deviation}]
+        set moved [expr {$level + $sign * $step}]
+        lappend track($side) $change [lindex $track($side) end] [expr {$change + $edge}] $level \
+            $at $level [expr {$at + $step_edge}] $moved
+        for {set i 1} {$i * $step_grid <= [lindex $step_fit 1]} {incr i} {
+            lappend track($side) [expr {$at + $step_edge + $i * $step_grid}] $moved
+        }
+    }
+    incr k
+}
+set track_stop [expr {($warmup + [llength $levels]) * $period}]
+write_deck track [pwl $track(p)] [pwl $track(n)] "outp outn i(vinp) i(vinn) bot" $track_stop
+
+# staircase run: for each deviation d, clocks at d d d d -d d -d -d -d -d, so
+# that each level is strobed after three clocks at itself (static) and after
+# its mirror (mirror), as a sine near half the sample rate meets it
+set sequence {}
+set kinds {}
+foreach deviation $deviations {
+    set minus [expr {-$deviation}]
+    lappend sequence $deviation $deviation $deviation $deviation $minus $deviation $minus $minus $minus $minus
+    lappend kinds entry settle settle static mirror mirror mirror settle settle static
+}
+lappend sequence 0.0 0.0 0.0 0.0
+lappend kinds entry settle settle static
+lassign [staircase $sequence $warmup] stair_p stair_n
+set stair_stop [expr {($warmup + [llength $sequence]) * $period}]
+write_deck stair [pwl $stair_p] [pwl $stair_n] "outp outn inps inns clk trk bot" $stair_stop
+
+# droop run: held value h, then input u from just after the hold edge
+set droop(p) [list 0 [lindex $droop_held 0]]
+set droop(n) [list 0 [expr {2 * $center - [lindex $droop_held 0]}]]
+set droop_cases {}
+set k $warmup
+foreach held $droop_held {
+    foreach side {p n} sign {1 -1} {
+        set back [expr {($k - 1) * $period + [lindex $droop_window 1] + 10e-9}]
+        set h [expr {$center + $sign * ($held - $center)}]
+        lappend droop($side) $back [lindex $droop($side) end] [expr {$back + $edge}] $h
+    }
+    incr k $droop_settle
+    foreach input $droop_input {
+        set back [expr {($k - 1) * $period + [lindex $droop_window 1] + 10e-9}]
+        set move [expr {$k * $period + $droop_move}]
+        foreach side {p n} sign {1 -1} {
+            set h [expr {$center + $sign * ($held - $center)}]
+            set u [expr {$center + $sign * ($input - $center)}]
+            lappend droop($side) $back [lindex $droop($side) end] [expr {$back + $edge}] $h \
+                $move $h [expr {$move + $edge}] $u
+        }
+        lappend droop_cases $k $held $input
+        incr k
+    }
+}
+set droop_stop [expr {$k * $period}]
+write_deck droop [pwl $droop(p)] [pwl $droop(n)] "outp outn inps inns" $droop_stop
+
+# records
+set record_stop [expr {($warmup + $points) * $period + $strobe - $period + 0.1e-6}]
+foreach name {fast slow} bin [list $fast_bin $slow_bin] {
+    set frequency [fmt [expr {$fs * $bin / $points}]]
+    write_deck $name "sin($center $amplitude $frequency 0 0 0)" "sin($center -$amplitude $frequency 0 0 0)" \
+        "outp outn inps inns bot" $record_stop
+}
+
+run_decks {fast slow track stair droop}
+
+# sampling instant from every clock of the staircase
+set stair [read_run stair $stair_stop]
+set delays {}
+for {set k $warmup} {$k < $warmup + [llength $sequence]} {incr k} {
+    if {[catch {expr {[bot_fall $stair $k] - [falling $stair clk $k]}} delay]} {
+        fail "stair: clock $k: $delay"
+    }
+    lappend delays $delay
+}
+set t_bot [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+lassign [span $delays] low high
+puts [format "t_bot %.4f ns (%.4f to %.4f over %d clocks)" [expr {$t_bot * 1e9}] [expr {$low * 1e9}] [expr {$high * 1e9}] [llength $delays]]
+if {$t_bot <= 0 || $high - $low > 0.1e-9} {
+    fail "sampling instant is not steady: [expr {$low * 1e9}] to [expr {$high * 1e9}] ns"
+}
+
+# track time constant and charge from every step
+set track_table [read_run track $track_stop]
+set times [column $track_table time]
+set steps {}
+set k $warmup
+foreach deviation $levels {
+    set at [expr {$step_time + $k * $period}]
+    foreach side {p n} sign {1 -1} {
+        set v [expr {$center + $sign * $deviation}]
+        lassign $step_fit from to
+        lassign [fit::window $times [column $track_table out$side] [expr {$at + $step_edge + $from}] [expr {$at + $step_edge + $to}]] ts ys
+        if {[catch {fit::exponential $ts $ys} result]} {
+            fail "track: step at $v V on $side: $result"
+        }
+        set tau [dict get $result tau]
+        set moved [expr {[dict get $result amplitude] * -$sign}]
+        if {$moved < 0.1 * $step || $moved > 1.5 * $step} {
+            fail "track: step at $v V on $side moved the hold node by $moved V, not about $step V"
+        }
+        lassign [fit::window $times [column $track_table i(vin$side)] [expr {$at - 100e-9}] [expr {$at + 300e-9}]] ts is
+        if {[catch {fit::integral $ts $is $at [expr {$at + 200e-9}]} charge]} {
+            fail "track: charge of the step at $v V on $side: $charge"
+        }
+        set charge [expr {-$charge}]
+        set capacitance [expr {$charge / ($sign * $step)}]
+        lappend steps [list $side $v $tau $capacitance [dict get $result rms]]
+    }
+    incr k
+}
+set capacitances {}
+foreach entry $steps {
+    lappend capacitances [lindex $entry 3]
+}
+set c_hold [expr {[tcl::mathop::+ {*}$capacitances] / [llength $capacitances]}]
+if {$c_hold <= 0} {
+    fail "charge drawn on the steps gives a hold capacitance of $c_hold F"
+}
+foreach side {p n} {
+    set list {}
+    foreach entry $steps {
+        if {[lindex $entry 0] eq $side} {
+            lappend list [lindex $entry 3]
+        }
+    }
+    lassign [span $list] low high
+    puts [format "c_hold %s %.4f to %.4f pF" $side [expr {$low * 1e12}] [expr {$high * 1e12}]]
+}
+
+set xs {}
+set ys {}
+foreach entry $steps {
+    lassign $entry side v tau
+    lappend xs $v
+    lappend ys [expr {$tau / $c_hold - $source_ohms}]
+}
+if {[catch {fit::polynomial $xs $ys $order $center} ron]} {
+    fail "track resistance fit: $ron"
+}
+set rows {}
+foreach entry $steps x $xs y $ys {
+    lassign $entry side v tau capacitance rms
+    lappend rows [list $side [fmt $v] [fmt [expr {$tau * 1e9}]] [fmt [expr {$capacitance * 1e12}]] \
+        [fmt $y] [fmt [fit::evaluate $ron $v $center]] [fmt [expr {$rms * 1e6}]]]
+}
+write_table ron.txt {side v_v tau_ns c_pf ron_ohm ron_fit_ohm fit_rms_uv} $rows
+lassign [span [curve $ron]] ron_min ron_max
+if {$ron_min <= 0} {
+    fail "fitted track resistance falls to $ron_min ohm within the input range"
+}
+
+# droop rate from each hold, a straight line over the window
+set droop_table [read_run droop $droop_stop]
+set times [column $droop_table time]
+set hs {}
+set us {}
+set rates {}
+set droop_rows {}
+foreach {k held input} $droop_cases {
+    lassign $droop_window from to
+    foreach side {p n} {
+        lassign [fit::window $times [column $droop_table out$side] [expr {$k * $period + $from}] [expr {$k * $period + $to}]] ts ys
+        if {[catch {fit::polynomial $ts $ys 1} line]} {
+            fail "droop: clock $k on $side: $line"
+        }
+        set h [lindex $ys 0]
+        set u [value_at $droop_table in${side}s [expr {$k * $period + $from}]]
+        lappend hs $h
+        lappend us $u
+        lappend rates [lindex $line 1]
+        lappend droop_rows [list $side $h $u [lindex $line 1]]
+    }
+}
+if {[catch {fit::quadratic2 $hs $us $rates $center} leak]} {
+    fail "droop fit: $leak"
+}
+set rows {}
+foreach row $droop_rows {
+    lassign $row side h u rate
+    lappend rows [list $side [fmt $h] [fmt $u] [fmt $rate] [fmt [fit::evaluate2 $leak $h $u $center]]]
+}
+write_table droop.txt {side held_v input_v rate_v_per_s rate_fit_v_per_s} $rows
+
+# droop from the sampling instant to the strobe, which the model adds itself
+proc droop_to_strobe {held input} {
+    global leak center strobe clock_fall t_bot
+    expr {[fit::evaluate2 $leak $held $input $center] * ($strobe - $clock_fall - $t_bot)}
+}
+
+# pedestal: held at the strobe minus the input at the sampling instant
+set pedestal_points {}
+set k $warmup
+foreach deviation $sequence kind $kinds {
+    set sample [bot_fall $stair $k]
+    foreach side {p n} sign {1 -1} {
+        set v [value_at $stair in${side}s $sample]
+        set held [value_at $stair out$side [expr {$k * $period + $strobe}]]
+        set pedestal [expr {$held - $v - [droop_to_strobe $held $v]}]
+        if {$kind ne "settle"} {
+            lappend pedestal_points [list $side $v $kind $pedestal]
+        }
+    }
+    incr k
+}
+
+# transistor records, and the fast one once more strobed just after the hold
+# edge, before the fixture has moved the hold node
+set tables(slow) [read_run slow $record_stop]
+set tables(fast) [read_run fast $record_stop]
+set tables(start) $tables(fast)
+set hold_start 2.13e-6
+foreach name {fast slow start} bin [list $fast_bin $slow_bin $fast_bin] at [list $strobe $strobe $hold_start] {
+    set table $tables($name)
+    set held {}
+    for {set k $warmup} {$k < $warmup + $points} {incr k} {
+        set t [expr {$k * $period + $at}]
+        lappend held [expr {[value_at $table outp $t] - [value_at $table outn $t]}]
+    }
+    set record($name) $held
+    if {[catch {dft::analyze $held $points $bin} result]} {
+        fail "$name record: $result"
+    }
+    set spectrum($name) $result
+}
+
+# pedestal from the slow record, with the lag that the model's own tracking adds taken out
+for {set k $warmup} {$k < $warmup + $points} {incr k} {
+    set sample [bot_fall $tables(slow) $k]
+    foreach side {p n} sign {1 -1} {
+        lassign [sine $slow_bin $points $sample $sign] v slope
+        set tau [expr {($source_ohms + [fit::evaluate $ron $v $center]) * $c_hold}]
+        set held [value_at $tables(slow) out$side [expr {$k * $period + $strobe}]]
+        set pedestal [expr {$held - $v + $tau * $slope - [droop_to_strobe $held $v]}]
+        lappend pedestal_points [list $side $v moving $pedestal]
+    }
+}
+
+set xs {}
+set ys {}
+foreach entry $pedestal_points {
+    lassign $entry side v kind pedestal
+    if {$kind in {static moving}} {
+        lappend xs $v
+        lappend ys $pedestal
+    }
+}
+if {[catch {fit::polynomial $xs $ys $order $center} ped]} {
+    fail "pedestal fit: $ped"
+}
+
+# the dc staircase against the moving input, each fitted alone
+foreach kind {static mirror moving} {
+    set xs {}
+    set ys {}
+    foreach entry $pedestal_points {
+        if {[lindex $entry 2] eq $kind} {
+            lappend xs [lindex $entry 1]
+            lappend ys [lindex $entry 3]
+        }
+    }
+    if {[catch {fit::polynomial $xs $ys $order $center} alone($kind)]} {
+        fail "pedestal fit of the $kind points: $alone($kind)"
+    }
+}
+foreach kind {static mirror} {
+    set differences {}
+    foreach a [curve $alone($kind)] b [curve $alone(moving)] {
+        lappend differences [expr {($a - $b) * 1e6}]
+    }
+    lassign [span $differences] low high
+    puts [format "pedestal from the %s staircase less the slow sine: %.1f to %.1f uV" $kind $low $high]
+}
+set rows {}
+foreach entry $pedestal_points {
+    lassign $entry side v kind pedestal
+    lappend rows [list $side [fmt $v] $kind [fmt [expr {$pedestal * 1e6}]] [fmt [expr {[fit::evaluate $ped $v $center] * 1e6}]]]
+}
+write_table pedestal.txt {side v_v history pedestal_uv pedestal_fit_uv} $rows
+lassign [span [curve $ped]] ped_min ped_max
+
+# parameter file of the model
+set parameters [file join $directory model.params]
+set channel [open $parameters w]
+puts $channel "# generated by benches/model.tcl at $corner ([setting SIGNOFF_PROCESS], $vdd V, $temp C)"
+puts $channel "corner_vdd [fmt $vdd]"
+puts $channel "temp_k [fmt [expr {$temp + 273.15}]]"
+puts $channel "v_center [fmt $center]"
+puts $channel "r_source [fmt $source_ohms]"
+puts $channel "c_hold [fmt $c_hold]"
+puts $channel "t_bot [fmt $t_bot]"
+foreach coefficient $ron index {0 1 2 3 4} {
+    puts $channel "ron_$index [fmt $coefficient]"
+}
+foreach coefficient $ped index {0 1 2 3 4} {
+    puts $channel "ped_$index [fmt $coefficient]"
+}
+foreach coefficient $leak name {00 10 01 20 11 02} {
+    puts $channel "leak_$name [fmt $coefficient]"
+}
+close $channel
+
+# model records in Icarus
+set program [file join $directory model.vvp]
+if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
+proc model_record {name length bin noise} {
+    global program parameters seed
+    set path [file join [pwd] $name.record]
+    file delete -force $path $name.txt
+    if {[catch {
+        exec vvp -n $program +params=$parameters +out=$path +points=$length +bin=$bin +noise=$noise +seed=$seed 2>@1
+    } message]} {
+        fail "$name: the model record failed: $message"
+    }
+    if {[catch {dft::read_record $path} samples]} {
+        fail "$name: $samples"
+    }
+    if {[llength $samples] != $length} {
+        fail "$name: the model wrote [llength $samples] samples, expected $length"
+    }
+    set rows {}
+    set k 3
+    foreach value $samples {
+        lappend rows [list $k $value]
+        incr k
+    }
+    write_table $name.txt {clock held_v} $rows
+    return $samples
+}
+set start [clock milliseconds]
+set model_fast [model_record model_128 $points $fast_bin 0]
+set model_long [model_record model_4096 $long_points $long_bin 1]
+puts [format "model records %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
+
+foreach name {model_fast model_long} length [list $points $long_points] bin [list $fast_bin $long_bin] {
+    if {[catch {dft::analyze [set $name] $length $bin} result]} {
+        fail "$name: $result"
+    }
+    set spectrum($name) $result
+}
+
+set rows {}
+set k $warmup
+foreach value $record(fast) {
+    lappend rows [list $k [fmt $value]]
+    incr k
+}
+write_table transistor_128.txt {clock held_v} $rows
+
+# spurs of both transistor records, the worst five each
+foreach name {fast slow} bin [list $fast_bin $slow_bin] {
+    set power [dft::spectrum $record($name)]
+    set signal [lindex $power $bin]
+    set spurs {}
+    for {set b 1} {$b <= $points / 2} {incr b} {
+        if {$b != $bin} {
+            lappend spurs [list $b [expr {10.0 * log10([lindex $power $b] / $signal)}]]
+        }
+    }
+    set listed {}
+    foreach spur [lrange [lsort -real -decreasing -index 1 $spurs] 0 4] {
+        lappend listed [format "bin %d %.1f dBc" {*}$spur]
+    }
+    puts "transistor record at $bin/$points fs: [join $listed {, }]"
+}
+
+foreach {name result} [list transistor_fast $spectrum(fast) transistor_slow $spectrum(slow) \
+        transistor_start $spectrum(start) \
+        model_128 $spectrum(model_fast) model_4096 $spectrum(model_long)] {
+    puts [format "%-16s sfdr %.2f dBc in bin %d, sndr %.2f dB" $name [dict get $result sfdr_dbc] \
+        [dict get $result spur_bin] [dict get $result sndr_db]]
+}
+
+set leak_values {}
+foreach h {0.2 1.0} {
+    foreach u {0.2 1.0} {
+        lappend leak_values [fit::evaluate2 $leak $h $u $center]
+    }
+}
+lassign [span $leak_values] leak_min leak_max
+
+set model_sfdr [dict get $spectrum(model_fast) sfdr_dbc]
+set transistor_sfdr [dict get $spectrum(fast) sfdr_dbc]
+puts [format "sfdr_model_dbc = %.3f" $model_sfdr]
+puts [format "sfdr_transistor_dbc = %.3f" $transistor_sfdr]
+puts [format "sfdr_slow_transistor_dbc = %.3f" [dict get $spectrum(slow) sfdr_dbc]]
+puts [format "sfdr_hold_start_transistor_dbc = %.3f" [dict get $spectrum(start) sfdr_dbc]]
+puts [format "sfdr_delta_db = %.3f" [expr {abs($model_sfdr - $transistor_sfdr)}]]
+puts [format "sndr_db = %.3f" [dict get $spectrum(model_long) sndr_db]]
+puts [format "c_hold_pf = %.4f" [expr {$c_hold * 1e12}]]
+puts [format "t_bot_ns = %.4f" [expr {$t_bot * 1e9}]]
+puts [format "ron_min_ohm = %.1f" $ron_min]
+puts [format "ron_max_ohm = %.1f" $ron_max]
+puts [format "ron_span_ohm = %.1f" [expr {$ron_max - $ron_min}]]
+puts [format "pedestal_min_uv = %.1f" [expr {$ped_min * 1e6}]]
+puts [format "pedestal_max_uv = %.1f" [expr {$ped_max * 1e6}]]
+puts [format "pedestal_span_uv = %.1f" [expr {($ped_max - $ped_min) * 1e6}]]
+puts [format "leak_span_uv_per_us = %.4f" [expr {($leak_max - $leak_min)}]]

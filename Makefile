@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout rules signoff converge crossings clean
+.PHONY: sim test unit layout rules signoff converge crossings spectrum plots clean
 
 SIMDIR := build/signoff/thrumboot.sim
 
@@ -39,6 +39,15 @@ signoff:
 
 crossings:
 	$(TCLSH) benches/crossings.tcl
+
+# the model's 4096-point spectrum at tt, with its SFDR, SNDR and THD
+spectrum:
+	$(TCLSH) doc/plots.tcl spectrum
+
+# the datasheet's plots from runs at tt, written into doc/
+plots: layout
+	command -v gnuplot >/dev/null || { apt-get update && DEBIAN_FRONTEND=noninteractive apt-get install -y --no-install-recommends gnuplot-nox; }
+	$(TCLSH) doc/plots.tcl
 
 converge:
 	$(TCLSH) benches/converge.tcl

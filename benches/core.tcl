@@ -123,13 +123,7 @@ puts $channel ".endc"
 puts $channel ".end"
 close $channel
 
-# ngspice reads .spiceinit from its working directory
-cd $directory
-file copy -force [file join $kit libs.tech ngspice .spiceinit] .spiceinit
-set channel [open .spiceinit a]
-puts $channel "set num_threads=1"
-close $channel
-set env(PDK) ihp-sg13g2
+enter_run_folder
 
 if {[catch {exec ngspice -b core.sp 2>@1} output]} {
     puts $output

@@ -17,3 +17,15 @@ set header [file normalize [setting SIGNOFF_HEADER]]
 set cells [file normalize [setting SIGNOFF_NETLIST]]
 set vdd [setting SIGNOFF_VDD]
 set kit [file join [setting PDK_ROOT] ihp-sg13g2]
+
+# ngspice reads .spiceinit and writes its tables in the working directory
+proc enter_run_folder {} {
+    global directory kit env
+    file mkdir $directory
+    cd $directory
+    file copy -force [file join $kit libs.tech ngspice .spiceinit] .spiceinit
+    set channel [open .spiceinit a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set env(PDK) ihp-sg13g2
+}

@@ -269,14 +269,7 @@ proc curve {coefficients} {
     return $values
 }
 
-# ngspice reads .spiceinit and writes its tables in the working directory
-file mkdir $directory
-cd $directory
-file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $directory .spiceinit]
-set channel [open [file join $directory .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set env(PDK) ihp-sg13g2
+enter_run_folder
 
 # track run: one level a clock, a step in the middle of each track
 set levels {}

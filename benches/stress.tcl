@@ -148,14 +148,7 @@ proc seconds {value} {
     expr {$number * 1e-6}
 }
 
-# ngspice reads .spiceinit and writes its tables in the working directory
-file mkdir $directory
-cd $directory
-file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $directory .spiceinit]
-set channel [open [file join $directory .spiceinit] a]
-puts $channel "set num_threads=1"
-close $channel
-set env(PDK) ihp-sg13g2
+enter_run_folder
 
 set results [dict create]
 dict for {name setup} $cases {

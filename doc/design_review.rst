@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - Model SFDR taken from a 4096-point record with kT/C noise (noise bins near -102 dBc) against a noiseless transistor record, so the 3 dB agreement row passes or fails by chance.
      - Serious
      - Agreement compares a noiseless 128-point model record with the transistor record built alike. The noisy 4096-point record gives SNDR only. Model tables are fitted smoothly, and the transistor SFDR is shown converged.
-     - ``make converge`` (runs/converge.txt). The model bench is not built yet and stands in signoff/pending.
+     - The model bench (benches/model.tcl): sfdr_delta_db from the noiseless 128-point model record and the transistor record built alike, sndr_db from the 4096-point record with noise. ``make converge`` (runs/converge.txt) for the transistor SFDR.
    * - R2
      - The published clock doubler kicks a node to about 2.3 V from discharged nodes and needs three clocks to charge C_B at slow.
      - Serious
@@ -93,12 +93,12 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
      - A patch to the bootswitch schematic alone never reaches the extracted core that every row simulates.
      - Serious
      - The protection-device fault patches the layout script and the schematic together and rebuilds the layout.
-     - Open: the circuit faults are not built yet (signoff/pending).
+     - The fault entries no_protection and no_protection_function in signoff/thrumboot.toml, with build = "make layout". LVS matches on the patched core. The stress row does not catch the slip in this design, because the clamp on mid then holds the gate at vdd and nothing is boosted (doc/failures.rst), so that entry is a listed miss in signoff/pending. The function row catches it (110.6 LSB at tt).
    * - R15
      - Bottom-plate timing from the late phase fails no specification row, and signoff runs only benches that some row uses.
      - Serious
      - Rows of the project's own on the clkgen bench (guard times and edges, signed) and on the bootswitch bench (gate drive, hold-edge energy).
-     - clkgen and bootswitch rows in signoff/thrumboot.toml. The late-bot fault itself is open (signoff/pending).
+     - clkgen and bootswitch rows in signoff/thrumboot.toml, and the fault entry late_bot, which the clkgen_sampling_order row catches (bot falls 0.2 ns after trk at tt). Its effect on the model's pedestal table is in doc/datasheet.rst.
    * - R16
      - Switch nets that fall with the signal after cut-off couple onto the hold nodes, and a floorplan in which both switches face the same side turns that into offset.
      - Serious
@@ -108,7 +108,7 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
      - A Ron table from an operating point reads 12 kohm to 21 Mohm, because C_B holds no charge in DC.
      - Serious
      - The model's track time constant comes from transients with real clocks, and a recorded run separates static from dynamic spurs before agreement is judged.
-     - Open: the model bench is not built yet (signoff/pending).
+     - The model bench, which takes Ron from 4 mV steps in the middle of track at nine levels with real clocks, and runs/model_sfdr_sources.txt, which separates the static HD3 (the fixture's level-dependent charge at the sampling edge, carried by the pedestal table) from the drift of the fixture's recovery during hold.
    * - R18
      - 40 mV over vdd at tt on clkgen nodes, 29 mV at fast in the core, with layout coupling still to come.
      - Minor

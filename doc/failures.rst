@@ -95,3 +95,21 @@ Hold-edge energy read high
 
 Noise bench lost its figures
    Vectors made in one analysis plot are not visible from the next, so Ron, the pole and kT/C printed empty. Each figure is now carried between plots in a variable.
+
+Model bench read the track step too coarsely
+   With a 50 ns output step and reltol of 1e-4 the solver took about 20 points through the response to a 4 mV step in the middle of track. The fitted response overshot, C_H read 1.30 pF instead of 1.69 pF, and Ron read 860 to 1120 ohm instead of 680 to 870 ohm (model bench, tt). The source now repeats its value every 0.1 ns for 30 ns after each step. Every pwl point is a breakpoint, so the step near the response stays near 0.01 ns, and the result agrees with a run at reltol 1e-6 within 0.02%.
+
+Droop table polluted by the fixture's recovery
+   After the held level of a side changed, the hold node moved by 13.8, 6.4 and 4.3 uV/us in the next holds, against 0.1 to 0.4 uV/us once settled, and the first leakage table spanned 16 V/s (model bench, tt). The comparator fixture's input device that the new level cuts off recovers over tens of microseconds and moves the hold node through its gate-drain capacitance. Every held level is now kept for eight clocks before its droop is read, which brings the table's span to 1.8 V/s.
+
+Parallel simulations reported their end late
+   The model bench runs up to three ngspice decks at once. Tcl pipes to the children reported end of file only when the last child exited, which cost 80 s a run. Each deck now runs through sh with its exit status written to a file that the bench polls, and the bench waits for the other runs before it fails.
+
+Model input held between updates
+   A real-valued input holds its value between updates, so with the record driver stepping the sine every 5 ns the model's tracked value lagged by up to 0.75 mV. The model now treats its inputs as piecewise linear between changes up to 10 ns apart, and the driver steps every 0.25 ns around each sampling instant.
+
+Faults
+------
+
+Protection-device fault not caught by the stress row
+   The planned fault removes xprotect from the schematic and the layout script and joins its drain (the switch gate) to its source (mid). In this design mid carries the clamp xclamp, which holds it at vdd in track, so the merged node holds the gate at vdd, the gate is never boosted and no device goes past the rails. The stress bench reads 45.1, 36.9 and 29.6 mV at slow, tt and fast with the slip, against 44.3, 35.9 and 29.2 mV without it (extracted core built from the patched script). The slip does break the switch, and the function bench reads 110.6 LSB of held error at tt, so a second fault entry aims the same patch at the function row and catches it. The stress entry stays in as a listed miss in signoff/pending. Removing xclamp so that the slip would overstress a device would weaken the design, so the clamp stays.

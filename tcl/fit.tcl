@@ -38,6 +38,20 @@ proc fit::check_points {minimum args} {
 
 # least squares by Householder QR: rows of the design matrix against values;
 # a column that is a combination of the others fails rather than giving a guess
+
+# x less 2 (v.x / v.v) v, over the entries from k on
+proc fit::reflect {v vv k x} {
+    set dot 0.0
+    for {set i $k} {$i < [llength $x]} {incr i} {
+        set dot [expr {$dot + [lindex $v $i] * [lindex $x $i]}]
+    }
+    set scale [expr {2.0 * $dot / $vv}]
+    for {set i $k} {$i < [llength $x]} {incr i} {
+        lset x $i [expr {[lindex $x $i] - $scale * [lindex $v $i]}]
+    }
+    return $x
+}
+
 proc fit::least_squares {rows values} {
     set count [llength $rows]
     if {$count == 0} {
@@ -100,25 +114,9 @@ proc fit::least_squares {rows values} {
             continue
         }
         for {set j [expr {$k + 1}]} {$j < $width} {incr j} {
-            set other [lindex $columns $j]
-            set dot 0.0
-            for {set i $k} {$i < $count} {incr i} {
-                set dot [expr {$dot + [lindex $v $i] * [lindex $other $i]}]
-            }
-            set scale [expr {2.0 * $dot / $vv}]
-            for {set i $k} {$i < $count} {incr i} {
-                lset other $i [expr {[lindex $other $i] - $scale * [lindex $v $i]}]
-            }
-            lset columns $j $other
+            lset columns $j [reflect $v $vv $k [lindex $columns $j]]
         }
-        set dot 0.0
-        for {set i $k} {$i < $count} {incr i} {
-            set dot [expr {$dot + [lindex $v $i] * [lindex $b $i]}]
-        }
-        set scale [expr {2.0 * $dot / $vv}]
-        for {set i $k} {$i < $count} {incr i} {
-            lset b $i [expr {[lindex $b $i] - $scale * [lindex $v $i]}]
-        }
+        set b [reflect $v $vv $k $b]
     }
 
     # rank from the diagonal of R, scaled by each column's own size

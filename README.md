@@ -2,7 +2,7 @@
 
 thrumboot is a differential bootstrapped track-and-hold in IHP SG13G2 at 1.2 V. It is the sampling front end of a 10-bit, 250 kS/s SAR ADC for a wearable biopotential and PPG channel. It samples a 1.6 Vpp differential input about 0.6 V onto two 1.6 pF hold capacitors whose top plates drive the SAR comparator. Each side is an Abo-Gray bootstrapped switch with bottom-plate sampling, so the sampling instant is set by a small grounded NMOS and not by the signal-dependent turn-off of the main switch. The supply range is 1.08 to 1.32 V and the temperature range is -20 to 85 C.
 
-The blocks are hand-written SPICE on the sg13_lv devices and cap_cmim of the PDK. The sampling core (both bootstrapped switches, the bottom-plate switches and the hold-capacitor array) is drawn by one Magic Tcl script and signed off on its extracted layout, and clkgen stays a schematic. The real-number model, the circuit faults, the rule script and the datasheet are not built yet and stand in signoff/pending.
+The blocks are hand-written SPICE on the sg13_lv devices and cap_cmim of the PDK. The sampling core (both bootstrapped switches, the bottom-plate switches and the hold-capacitor array) is drawn by one Magic Tcl script and signed off on its extracted layout, and clkgen stays a schematic. model/thrumboot.sv is a real-number SystemVerilog model whose tables the model bench takes from the extracted core at tt. doc/datasheet.rst is the reference manual, with the design, the timing, the results at every corner, the model and the layout.
 
 ## Block diagram
 
@@ -57,9 +57,11 @@ The specification's rows come from `signoff run signoff/thrumboot.toml`, run on 
 | stress (mV above VDD) | at most 50 | 35.9 | 44.3 | 29.2 | extracted core |
 | startup (LSB, third clock) | at most 1 | stalled (0.0052 on the schematic core) | 0.0036 | 0.00006 | extracted core |
 | power (uW) | at most 1 at tt | 0.130 | 0.093 | 0.246 | extracted core |
+| model_agreement (model SFDR minus transistor SFDR, dB) | at most 3 at tt | 2.57 | | | model against extracted core |
+| model_sndr_stretch (model SNDR, 4096 points, kT/C noise, dB) | at least 70 at tt (stretch) | 77.6 | | | model |
 | core held_error (LSB, signoff/core.toml) | at most 1 | 0.45 | 0.39 | 0.51 | extracted core alone |
 
-One offset run at slow and the startup run at tt stop with "timestep too small" at a clock edge, where the kit's PSP103 model returns NaN. doc/failures.rst describes the stall, and both rows stand in signoff/pending with the reason "tool:". Their figures above come from the runs that completed (offset) and from the same bench on the schematic core (startup at tt). Another draw of 30 offset samples at slow on the extracted core (`--seed 2`) runs through and reads 0.066 mV, mean plus 3 sigma. The model rows are not measured because the model is not built. `make converge` reran function and sfdr at tt on the schematic with reltol 1e-5, trtol 0.7 and a tenth of the output step (runs/converge.txt). The held error moved by 0.0002 LSB and SFDR by 0.28 dB, inside the 0.1 LSB and 0.5 dB that the figures need.
+One offset run at slow and the startup run at tt stop with "timestep too small" at a clock edge, where the kit's PSP103 model returns NaN. doc/failures.rst describes the stall, and both rows stand in signoff/pending with the reason "tool:". Their figures above come from the runs that completed (offset) and from the same bench on the schematic core (startup at tt). Another draw of 30 offset samples at slow on the extracted core (`--seed 2`) runs through and reads 0.066 mV, mean plus 3 sigma. The model rows come from the model bench (benches/model.tcl) at tt. The model's 128-point record without noise reads 86.7 dBc and the extracted core's 89.3 dBc. The model carries the static third harmonic of the hold edge, and the transistors' record strobed in mid-hold also holds a drift of the comparator fixture that no level table can carry (runs/model_sfdr_sources.txt, doc/datasheet.rst). `make converge` reran function and sfdr at tt on the schematic with reltol 1e-5, trtol 0.7 and a tenth of the output step (runs/converge.txt). The held error moved by 0.0002 LSB and SFDR by 0.28 dB, inside the 0.1 LSB and 0.5 dB that the figures need.
 
 The block benches have rows of the project's own in signoff/thrumboot.toml. Both run on schematics, the bootswitch with the wire loads of its extracted cell (benches/wireloads.spice) and an estimate of its n-well.
 
@@ -78,7 +80,10 @@ The block benches have rows of the project's own in signoff/thrumboot.toml. Both
 ```
 make sim        # function and sfdr at tt: held samples, held error, SFDR
 make layout     # the core's layout from layout/core.tcl into build/layout/
-make test       # tcltest suites, the layout, then signoff run on each configuration in signoff/
+make test       # tcltest suites (with the model testbench), the layout, the rule script, then signoff run on each configuration
+make rules      # LU.b and wide-metal spacing on the built core (layout/rules.py)
+make spectrum   # the model's 4096-point spectrum at tt, with SFDR, SNDR and THD
+make plots      # the datasheet's plots from runs at tt, into doc/ (installs gnuplot-nox if missing)
 make crossings  # block benches at the crossings, outside CI, into runs/crossings.txt
 ```
 
@@ -86,8 +91,8 @@ CI runs `bash .ci/run`, which installs what it needs and calls `make test`. `mak
 
 ## Sign-off
 
-The project needs `signoff` (see `signoff help`), the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, Netgen and KLayout for the drawn core, Tcl 8.6 with tcltest, and make. signoff/thrumboot.toml lists the blocks and benches, gives the core its layout so that every row simulates the extracted core, and includes signoff/thrumboot.limits.toml, the locked copy of the specification's limits. signoff/core.toml signs off the drawn core alone (DRC, LVS, extraction, its held-error row and a planted layout fault that LVS must catch). signoff/pending lists every row and part that is not met or not built yet, and CI prints it. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS, and signoff/thrumboot.toml ends SIGNOFF OPEN, because the open items in signoff/pending remain.
+The project needs `signoff` (see `signoff help`), the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, Netgen and KLayout for the drawn core, Icarus Verilog 13 (iverilog -g2012) for the model, a Python with KLayout's klayout module for the rule script ($PYTHON_EXE, else python3), Tcl 8.6 with tcltest, and make. `make plots` also needs gnuplot (Debian's gnuplot-nox). signoff/thrumboot.toml lists the blocks and benches, gives the core its layout so that every row simulates the extracted core, and includes signoff/thrumboot.limits.toml, the locked copy of the specification's limits. signoff/core.toml signs off the drawn core alone (DRC, LVS, extraction, its held-error row and a planted layout fault that LVS must catch). The circuit faults in signoff/thrumboot.toml are bot driven by the late phase, which the clkgen guard row catches, and the gate pull-down's protection device removed in the schematic and the layout script together, which the function row catches and the stress row does not (doc/failures.rst). signoff/pending lists every row and part that is not met or not built yet, and CI prints it. The last line of `signoff run` decides: only SIGNOFF PASS is signed off. signoff/core.toml ends SIGNOFF PASS, and signoff/thrumboot.toml ends SIGNOFF OPEN, because the open items in signoff/pending remain.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan with the run that covers each finding, and doc/failures.rst holds the design failures met while building the design, with the targets that are still missed and their best figures.
+doc/datasheet.rst is the reference manual, doc/design_review.rst holds the review of the plan with the run that covers each finding, and doc/failures.rst holds the design failures met while building the design, with the targets that are still missed and their best figures.

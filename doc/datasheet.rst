@@ -191,31 +191,61 @@ model/thrumboot.sv is a real-number SystemVerilog model with the IP's ports (rea
    iverilog -g2012 -o thrumboot.vvp model/thrumboot.sv TESTBENCH.sv
    vvp -n thrumboot.vvp +params=model.params +noise=1 +seed=1
 
-The model bench (benches/model.tcl, run by ``signoff run`` at tt) writes the parameter file from transient runs of the extracted core with clkgen and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine, and the leakage from 2 us holds at five held values and three inputs. Each table is a smooth polynomial (order 4 in the input, a quadratic in held value and input for the leakage), so the model adds no interpolation spurs. The figures below are from the model bench at tt on the extracted core.
+The model bench (benches/model.tcl, run by ``signoff run`` at tt) writes the parameter file from transient runs of the extracted core with clkgen and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine, and the leakage from 2 us holds at five held values and three inputs. Each table is a smooth polynomial (order 4 in the input, a quadratic in held value and input for the leakage), so the model adds no interpolation spurs. The figures below are from the model bench on the extracted core, at tt within ``signoff run`` and at slow and fast from ``signoff sim signoff/thrumboot.toml model --corner slow,fast`` at the same commit. The specification states the agreement at tt only.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
      - tt
-   * - C_H per side, from the charge on a step
-     - 1.694 pF
-   * - clk falling to bot falling (t_bot)
-     - 0.93 ns
-   * - Ron per side, bottom switch included, 0.2 to 1.0 V
-     - 679.5 to 866.9 ohm (span 187.3 ohm)
-   * - pedestal per side, held minus input, 0.2 to 1.0 V
-     - 1062.8 to 485.1 uV (span 577.7 uV)
-   * - droop rate over a 2 us hold, every held value and input
-     - span 1.83 uV/us
-   * - model SFDR, 128 points at 61/128 fs, noise off
-     - 86.74 dBc
-   * - transistor SFDR, the same record on the extracted core
-     - 89.31 dBc
-   * - sfdr_delta_db (at most 3 dB)
-     - 2.57 dB
-   * - model SNDR, 4096 points at 1951/4096 fs, noise on
-     - 77.56 dB
+     - slow
+     - fast
+   * - C_H per side, from the charge on a step (pF)
+     - 1.694
+     - 1.853
+     - 1.536
+   * - clk falling to bot falling, t_bot (ns)
+     - 0.93
+     - 1.35
+     - 0.80
+   * - Ron per side, bottom switch included, 0.2 to 1.0 V (ohm)
+     - 679.5 to 866.9
+     - 888.6 to 1282.2
+     - 643.3 to 750.8
+   * - pedestal per side, held minus input, 0.2 to 1.0 V (uV)
+     - 1062.8 to 485.1
+     - 975.5 to 459.0
+     - 1007.0 to 339.5
+   * - pedestal span (uV)
+     - 577.7
+     - 516.5
+     - 667.5
+   * - droop rate span over every held value and input (uV/us)
+     - 1.83
+     - 0.77
+     - 22.4
+   * - model SFDR, 128 points at 61/128 fs, noise off (dBc)
+     - 86.74
+     - 104.14
+     - 87.03
+   * - transistor SFDR, the same record (dBc)
+     - 89.31
+     - 89.69
+     - 89.76
+   * - transistor SFDR, 128 points at 1/128 fs (dBc)
+     - 86.74
+     - 94.97
+     - 87.01
+   * - sfdr_delta_db (at most 3 at tt)
+     - 2.57
+     - 14.45
+     - 2.73
+   * - model SNDR, 4096 points at 1951/4096 fs, noise on (dB)
+     - 77.56
+     - 79.27
+     - 76.53
+
+At slow the model does not agree with the transistors. The transistors' static spurs there are the fifth and seventh harmonics (-95.0 and -100.8 dBc at 1/128 fs, with the third at -110.9 dBc), which a pedestal table of order 4 cannot carry, and the model's largest spur is its third harmonic at -104.1 dBc. The drift of the fixture during hold then brings the transistors' 61/128 fs record to 89.7 dBc. The model's SFDR therefore stands for tt and fast, where it is 2.6 and 2.7 dB pessimistic, and not for slow.
 
 .. image:: ron.png
 

@@ -29,3 +29,20 @@ proc enter_run_folder {} {
     close $channel
     set env(PDK) ihp-sg13g2
 }
+
+# signs of a failed run in an ngspice log, a transient fallback for the
+# operating point among them, because it drops the initial conditions
+proc check_log {name log} {
+    if {![file readable $log]} {
+        fail "$name: ngspice left no log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?i)^\s*error} {timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}
+            {(?i)transient op started}} {
+        if {[regexp -line -- $pattern $text line]} {
+            fail "$name: ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+}

@@ -183,22 +183,8 @@ proc run_decks {runs} {
         fail $failure
     }
     foreach name $runs {
-        check_log $name
+        check_log $name [file join [pwd] $name.log]
         puts [format "run %-10s %6.1f s" $name [dict get $seconds $name]]
-    }
-}
-
-proc check_log {name} {
-    if {![file readable $name.log]} {
-        fail "$name: ngspice left no log"
-    }
-    set channel [open $name.log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?i)^\s*error} {timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}} {
-        if {[regexp -line -- $pattern $text line]} {
-            fail "$name: ngspice reported \"[string trim $line]\", see [file join [pwd] $name.log]"
-        }
     }
 }
 
@@ -639,13 +625,13 @@ write_table transistor_128.txt {clock held_v} $rows
 
 # spurs of both transistor records, the worst five each
 foreach name {fast slow} bin [list $fast_bin $slow_bin] {
-    set power [dft::spectrum $record($name)]
-    set signal [lindex $power $bin]
     set spurs {}
-    for {set b 1} {$b <= $points / 2} {incr b} {
+    set b 1
+    foreach level [dft::relative $record($name) $points $bin] {
         if {$b != $bin} {
-            lappend spurs [list $b [expr {10.0 * log10([lindex $power $b] / $signal)}]]
+            lappend spurs [list $b $level]
         }
+        incr b
     }
     set listed {}
     foreach spur [lrange [lsort -real -decreasing -index 1 $spurs] 0 4] {

@@ -164,19 +164,7 @@ dict for {name setup} $cases {
     if {$status} {
         fail "$name: ngspice failed ($message), see $log"
     }
-    if {![file readable $log]} {
-        fail "$name: ngspice left no log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    # a transient fallback for the operating point drops the initial conditions
-    foreach pattern {{(?i)^\s*error} {timestep too small} {(?i)simulation\(s\) aborted} {(?i)no such vector}
-            {(?i)transient op started}} {
-        if {[regexp -line -- $pattern $text line]} {
-            fail "$name: ngspice reported \"[string trim $line]\", see $log"
-        }
-    }
+    check_log $name $log
 
     if {[catch {
         set table [stress::read_table $data]

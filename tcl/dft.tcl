@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval dft {
     namespace export analyze read_record relative spectrum
@@ -21,19 +22,11 @@ proc dft::check_record {samples length fundamental} {
     }
     set index 0
     foreach value $samples {
-        if {![is_number $value]} {
+        if {![number::is_decimal $value]} {
             error "sample $index is not a finite number: \"$value\""
         }
         incr index
     }
-}
-
-# plain decimal only, because Tcl reads 010 as octal, 0x10 as hex and 1e999 as Inf
-proc dft::is_number {value} {
-    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        return 0
-    }
-    expr {abs(double($value)) < Inf}
 }
 
 proc dft::gcd {a b} {
@@ -219,7 +212,7 @@ proc dft::read_record {path} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {![is_number $line]} {
+        if {![number::is_decimal $line]} {
             error "$path:$number: not a single finite number: \"$line\""
         }
         lappend samples $line

@@ -1,22 +1,15 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval fit {
     namespace export least_squares polynomial evaluate quadratic2 evaluate2 exponential \
         sample crossing integral window
 }
 
-# plain decimal only, because Tcl reads 010 as octal, 0x10 as hex and 1e999 as Inf
-proc fit::is_number {value} {
-    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        return 0
-    }
-    expr {abs(double($value)) < Inf}
-}
-
 proc fit::check_numbers {name values} {
     set index 0
     foreach value $values {
-        if {![is_number $value]} {
+        if {![number::is_decimal $value]} {
             error "$name $index is not a finite number: \"$value\""
         }
         incr index

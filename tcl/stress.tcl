@@ -1,4 +1,5 @@
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval stress {
     namespace export parse read_netlists flatten instances nodes net_name census missing shortfall \
@@ -423,14 +424,6 @@ proc stress::nodes {devices} {
     lsort [dict keys $nodes]
 }
 
-# plain decimal only, because Tcl reads 010 as octal, 0x10 as hex and 1e999 as Inf
-proc stress::is_number {value} {
-    if {![regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
-        return 0
-    }
-    expr {abs(double($value)) < Inf}
-}
-
 # wrdata output with wr_singlescale and wr_vecnames, blank and # lines skipped
 proc stress::read_table {path} {
     if {![file readable $path]} {
@@ -469,7 +462,7 @@ proc stress::read_table {path} {
         }
         set index 0
         foreach value $values {
-            if {![is_number $value]} {
+            if {![number::is_decimal $value]} {
                 error "$path: row $row holds \"$value\", not a finite number"
             }
             lset columns $index end+1 $value
@@ -487,7 +480,7 @@ proc stress::read_table {path} {
 # worst terminal-pair voltage of every device and the excess over vdd
 proc stress::scan {devices table vdd} {
     variable pairs
-    if {![is_number $vdd] || $vdd <= 0} {
+    if {![number::is_decimal $vdd] || $vdd <= 0} {
         error "supply must be a positive number of volts, got \"$vdd\""
     }
     if {![dict exists $table time]} {

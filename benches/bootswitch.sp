@@ -16,6 +16,9 @@ vdd vdd 0 {vdd}
 
 * clean phase, track for 2 us in every 4 us
 vtrk trk 0 pulse(0 {vdd} 1.001u 0.5n 0.5n 1.998u 4u)
+.include benches/edges.spice
+xrise_points edge_points delay=1.001u period=4u
+xfall_points edge_points delay=2.9995u period=4u
 
 * input levels 0.2 to 1.0 V, one per period, changed in hold
 * out sits 5 mV above the input, so the switch current gives its resistance

@@ -18,6 +18,21 @@ ven ens 0 pwl(0 0 4u 0 4.002u {vdd}
 + 31u {vdd} 31.002u 0 34.9995u 0 35.0015u {vdd})
 ren ens en 1k
 
+* clk edges every 2 us from 1 us, and each en edge
+.include benches/edges.spice
+xclk_points edge_points delay=1u period=2u
+xen_points1 edge_points delay=4u period=1
+xen_points2 edge_points delay=17.0005u period=1
+xen_points3 edge_points delay=18.5u period=1
+xen_points4 edge_points delay=20.9995u period=1
+xen_points5 edge_points delay=22.5u period=1
+xen_points6 edge_points delay=22.9995u period=1
+xen_points7 edge_points delay=25.0005u period=1
+xen_points8 edge_points delay=27.0005u period=1
+xen_points9 edge_points delay=28.9995u period=1
+xen_points10 edge_points delay=31u period=1
+xen_points11 edge_points delay=34.9995u period=1
+
 * the top level's wires on clk and en
 cclk clk 0 3f
 cen en 0 3f

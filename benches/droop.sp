@@ -6,11 +6,7 @@ thrumboot droop: +FS held while the input sits at -FS
 
 xdut vdd 0 en clk inp inn outp outn thrumboot
 
-* vdd, and with it the comparator supply and bias, ramps from zero, so the
-* all-zero start of the uic run is a consistent initial state
-vdd vdd 0 pwl(0 0 10n {vdd})
-vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
-ven ens 0 pwl(0 0 20n 0 22n {vdd})
+.include benches/stimulus.spice
 
 * +FS sampled at 2.1 us, -FS applied once the lower plates are back at ground
 vinp inps 0 pwl(0 1.0 2.15u 1.0 2.152u 0.2)

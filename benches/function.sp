@@ -6,11 +6,7 @@ thrumboot function: held error over a dc staircase
 
 xdut vdd 0 en clk inp inn outp outn thrumboot
 
-* vdd, and with it the comparator supply and bias, ramps from zero, so the
-* all-zero start of the uic run is a consistent initial state
-vdd vdd 0 pwl(0 0 10n {vdd})
-vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
-ven ens 0 pwl(0 0 20n 0 22n {vdd})
+.include benches/stimulus.spice
 
 * differential levels 0.8 -0.8 0.5 -0.3 0.1 -0.1 0.3 -0.5 0.8 -0.8 V about 0.6 V,
 * alternating in sign with both extremes, each changed in the middle of the previous hold
@@ -22,6 +18,7 @@ vinn inns 0 pwl(0 0.2 3.1u 0.2 3.102u 1.0 7.1u 1.0 7.102u 0.35 11.1u 0.35 11.102
 + 31.1u 0.85 31.102u 0.2 35.1u 0.2 35.102u 1.0)
 
 .control
+save outp outn inps inns
 * from zero at power-up, because the hold nodes float in dc and an operating
 * point there is ill-conditioned
 tran 20n 40.2u uic

@@ -6,11 +6,7 @@ thrumboot power: average vdd power with a full-scale sine
 
 xdut vdd 0 en clk inp inn outp outn thrumboot
 
-* vdd, and with it the comparator supply and bias, ramps from zero, so the
-* all-zero start of the uic run is a consistent initial state
-vdd vdd 0 pwl(0 0 10n {vdd})
-vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
-ven ens 0 pwl(0 0 20n 0 22n {vdd})
+.include benches/stimulus.spice
 vinp inps 0 sin(0.6 0.4 119.140625k 0 0 0)
 vinn inns 0 sin(0.6 -0.4 119.140625k 0 0 0)
 

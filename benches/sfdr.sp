@@ -6,11 +6,7 @@ thrumboot sfdr: full-scale sine at 61/128 fs, 3 warm-up and 128 strobed samples
 
 xdut vdd 0 en clk inp inn outp outn thrumboot
 
-* vdd, and with it the comparator supply and bias, ramps from zero, so the
-* all-zero start of the uic run is a consistent initial state
-vdd vdd 0 pwl(0 0 10n {vdd})
-vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)
-ven ens 0 pwl(0 0 20n 0 22n {vdd})
+.include benches/stimulus.spice
 
 * fin = 61/128 x 250 kHz, 0.8 V peak differential
 vinp inps 0 sin(0.6 0.4 119.140625k 0 0 0)

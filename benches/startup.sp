@@ -10,6 +10,10 @@ vdd vdd 0 pwl(0 {vdd*(1 - ramp)} 1u {vdd})
 vclk clks 0 pulse({vdd*clk_high} {vdd*(1 - clk_high)} {100n + 900n*clk_high} 2n 2n 1.998u 4u)
 ven ens 0 {vdd}
 
+* clk edges repeat every 2 us from 100 ns, or from 1 us with clk high at t = 0
+.include benches/edges.spice
+xclk_points edge_points delay={100n + 900n*clk_high} period=2u
+
 * +FS in, the held nodes at the opposite extreme
 vinp inps 0 1.0
 vinn inns 0 0.2

@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SIMDIR := build/signoff/thrumboot.sim
 
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/thrumboot.toml function --corner tt
 	@grep '^sample' $(SIMDIR).function/spec/function/tt/run.log
 	$(SIGNOFF) sim signoff/thrumboot.toml sfdr --corner tt

@@ -25,19 +25,19 @@ Bootstrapped switch
 -------------------
 
 Protection device at the hold edge
-   xprotect (M7) saw 1.43 V drain to source when trk fell (stress bench, tt). Its source node mid was pulled to vss in a fraction of a nanosecond while the gate was still near Vin + VDD. mid now discharges into the lower plate of C_B instead of vss, so xprotect never sees more than the voltage on C_B.
+   xprotect saw 1.43 V drain to source when trk fell (stress bench, tt). Its source node mid was pulled to vss in a fraction of a nanosecond while the gate was still near Vin + VDD. mid now discharges into the lower plate of C_B instead of vss, so xprotect never sees more than the voltage on C_B.
 
 Input device at the hold edge
-   With a long, weak M8 to slow the gate rise, the gate lagged boot_top when the lower plate was grounded and xinput (M9) saw 1.38 V gate to source. M8 was made strong (1 um), so the gate follows boot_top down.
+   With a long, weak xboost to slow the gate rise, the gate lagged boot_top when the lower plate was grounded and xinput saw 1.38 V gate to source. xboost was made strong (1 um), so the gate follows boot_top down.
 
 Lower plate below ground
    After a full-scale step down, the hold-capacitor current at the start of track lifted the bottom-plate node to -0.2 V through the 1 um bottom switch, and the switch saw 1.40 V gate to drain. The bottom switches are now 6 um wide (three fingers).
 
 Main switch at the start of track
-   With a strong M8 the gate reaches Vin + VDD within a nanosecond, and after a full-scale step up the main switch saw 1.32 V gate to source while the hold node still held the old sample. The gate now rides on the lower plate of C_B, which is charged through a 3 um long xinput. The lower plate rises more slowly than the hold node follows the input, so the gate-drain voltage stays under VDD.
+   With a strong xboost the gate reaches Vin + VDD within a nanosecond, and after a full-scale step up the main switch saw 1.32 V gate to source while the hold node still held the old sample. The gate now rides on the lower plate of C_B, which is charged through a 3 um long xinput. The lower plate rises more slowly than the hold node follows the input, so the gate-drain voltage stays under VDD.
 
 C_B drained at the start of track
-   Three faults lost charge from C_B when trk rose. A clamp on mid switched by trkb lifted the gate through xprotect while the charger was still on. The gate then charged from a floating C_B and pulled the lower plate to -0.34 V. Finally, with the lower-plate reset held longer, the gate pull-down path (xprotect, xdischarge) stayed on and drained C_B through M8, which left 0.65 V of gate drive at tt (bootswitch bench), Ron of 1.3 to 6.4 kohm and 71 dBc SFDR (sfdr bench, tt). The fix uses two local inverses of trk. The fast one opens xdischarge as soon as trk rises. The slow one (a long NMOS at vss with its gate on vdd, and a gate capacitor) holds the lower plate at ground and keeps the clamp off for about 2 ns, until the gate has drawn its charge. The bootswitch bench now reads 1.00 to 1.06 V of gate drive and 0.59 to 0.87 kohm at tt, and the sfdr bench reads 89 dBc. An earlier slow inverse with the long device gated by trk kicked its own output to 1.38 V and was replaced.
+   Three faults lost charge from C_B when trk rose. A clamp on mid switched by trkb lifted the gate through xprotect while the charger was still on. The gate then charged from a floating C_B and pulled the lower plate to -0.34 V. Finally, with the lower-plate reset held longer, the gate pull-down path (xprotect, xdischarge) stayed on and drained C_B through xboost, which left 0.65 V of gate drive at tt (bootswitch bench), Ron of 1.3 to 6.4 kohm and 71 dBc SFDR (sfdr bench, tt). The fix uses two local inverses of trk. The fast one opens xdischarge as soon as trk rises. The slow one (a long NMOS at vss with its gate on vdd, and a gate capacitor) holds the lower plate at ground and keeps the clamp off for about 2 ns, until the gate has drawn its charge. The bootswitch bench now reads 1.00 to 1.06 V of gate drive and 0.59 to 0.87 kohm at tt, and the sfdr bench reads 89 dBc. An earlier slow inverse with the long device gated by trk kicked its own output to 1.38 V and was replaced.
 
 mid and the fast inverse kicked past the rails
    With the pull-down path open in track, mid and the fast inverse output were kicked 70 mV past the rails at the track edges (stress bench, tt and slow). Both now carry a MOS gate capacitor.

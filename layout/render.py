@@ -46,18 +46,22 @@ def main():
         raise SystemExit(f"render: {layout_path} has no top cell")
     bbox = top.dbbox()
 
+    # the caption names the layout as the repository sees it, not as this machine does
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    name = os.path.relpath(os.path.abspath(layout_path), root)
+
     # caption under the drawing
     caption = lay.Annotation()
     caption.p1 = db.DPoint(bbox.left, bbox.bottom - 0.04*bbox.height())
     caption.p2 = db.DPoint(bbox.right, bbox.bottom - 0.04*bbox.height())
     caption.style = lay.Annotation.StyleLine
-    caption.fmt = NOTE.format(layout_path)
+    caption.fmt = NOTE.format(name)
     view.insert_annotation(caption)
 
     view.zoom_box(bbox.enlarged(0.02*bbox.width(), 0.1*bbox.height()))
     height = int(WIDTH*1.2*bbox.height()/bbox.width()) + 40
     view.save_image(image_path, WIDTH, height)
-    add_text_chunk(image_path, "Comment", NOTE.format(layout_path))
+    add_text_chunk(image_path, "Comment", NOTE.format(name))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,24 @@
 thrumboot clkgen: phase order, guard times, edges and power
 
-.include ip/clkgen.spice
+.include benches/comparator.spice
 
+* the top level of benches/toplevel.spice with the core on a supply of its own,
+* so that the measured power is clkgen's alone (tests/stress.test)
 xclk vdd 0 en clk trk trkb bot clkgen
+xcore vddcore 0 trk bot inp inn outp outn core
+cw_trk trk 0 6f
+cw_trkb trkb 0 6f
+cw_bot bot 0 6f
+cw_inp inp 0 3f
+cw_inn inn 0 3f
+cw_outp outp 0 3f
+cw_outn outn 0 3f
+cw_clk clk 0 3f
+cw_en en 0 3f
 
 vdd vdd 0 {vdd}
+vddcore vddcore 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 1.998u 4u)
-rclk clks clk 1k
 
 * en off for the first period, then on while clk is low, then edges
 * 0.5 ns either side of clk edges (mid-swing to mid-swing) and one coincident
@@ -16,7 +28,14 @@ ven ens 0 pwl(0 0 4u 0 4.002u {vdd}
 + 22.9995u {vdd} 23.0015u 0 25.0005u 0 25.0025u {vdd}
 + 27.0005u {vdd} 27.0025u 0 28.9995u 0 29.0015u {vdd}
 + 31u {vdd} 31.002u 0 34.9995u 0 35.0015u {vdd})
-ren ens en 1k
+
+* full scale, the hold nodes at the input, because they float in dc
+vinp inps 0 1.0
+vinn inns 0 0.2
+.ic v(outp)=1.0 v(outn)=0.2
+.nodeset v(trk)=0 v(trkb)={vdd} v(bot)={vdd}
+
+.include benches/harness.spice
 
 * clk edges every 2 us from 1 us, and each en edge
 .include benches/edges.spice
@@ -32,15 +51,6 @@ xen_points8 edge_points delay=27.0005u period=1
 xen_points9 edge_points delay=28.9995u period=1
 xen_points10 edge_points delay=31u period=1
 xen_points11 edge_points delay=34.9995u period=1
-
-* the top level's wires on clk and en
-cclk clk 0 3f
-cen en 0 3f
-
-* gate loads of the two bootswitches and the two bottom switches, plus the wires
-ctrk trk 0 12f
-ctrkb trkb 0 6f
-cbot bot 0 26f
 
 .control
 save v(vdd) v(trk) v(trkb) v(bot) vdd#branch

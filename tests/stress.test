@@ -358,6 +358,20 @@ test stress-7.3 {the deck-level top level of the benches is ip/thrumboot.spice w
     list [llength $wrapped] [expr {[lsort $wrapped] eq [lsort $written]}]
 } -result {11 1}
 
+test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on its own supply} -body {
+    set top {}
+    foreach {number card} [cards_of [file join $::root benches toplevel.spice]] {
+        lappend top $card
+    }
+    set bench {}
+    foreach {number card} [cards_of [file join $::root benches clkgen.sp]] {
+        if {[regexp {^(xclk|xcore|cw_\S+)$} [lindex $card 0]]} {
+            lappend bench [lmap word $card {expr {$word eq "vddcore" ? "vdd" : $word}}]
+        }
+    }
+    list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}]
+} -result {11 1}
+
 # device count against the schematic
 
 proc outer {{extra ""}} {

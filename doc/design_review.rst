@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below was fixed in the plan without easing a requirement. The last column names the bench or run that covers it. Figures from those benches are in the README and come from the schematic unless stated otherwise.
+The plan was reviewed before design work, from the specification, the locked limits and the plan alone, each review looking for one kind of failure across the whole design. Each finding below was fixed in the plan without easing a requirement. The last column names the bench or run that covers it. Figures from those benches are in the README and come from the schematic unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - reltol 1e-4 in every run, no forced global step, a recorded convergence run.
      - [spice] options in signoff/thrumboot.toml, ``make converge``, CI time.
 
-The landed first cut was then read as netlists and waveforms, and the plan for the drawn core and the model was reviewed again by a reviewer who had no part in it. The findings below were fixed in the design or the plan without easing a requirement.
+The landed first cut was then read as netlists and waveforms and run outside its benches, and the plan for the drawn core and the model was reviewed again against the specification and the landed netlists. The findings below were fixed in the design or the plan without easing a requirement.
 
 .. list-table::
    :header-rows: 1
@@ -124,3 +124,66 @@ The landed first cut was then read as netlists and waveforms, and the plan for t
      - Minor
      - A bench-level estimate of that well capacitance from the kit's junction figures.
      - bootswitch bench (vgs_min_v, ron_max_ohm).
+
+The signed-off core was then measured on a fresh clone and by runs of its benches with one condition changed, and the plan beyond the specification (sign-off closure, the drawn clock generator and macro, the 1 MS/s mode, the integrator's datasheet) was reviewed against the specification and the landed netlists. The findings below were fixed in the design or the plan without easing a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - The clkgen bench loaded trk with 12 fF and bot with 26 fF, while the drawn core presents about 48 fF and 32 fF. With that load the slowest edge at slow read 1.09 ns against the 1 ns row.
+     - Serious
+     - The clkgen bench loads its phases with the core, instantiated at deck level so that signoff substitutes the extracted core, and clkgen's drivers are sized for that load.
+     - @R21@
+   * - R22
+     - No planted slip reached the stress row. The no_protection patch holds the gate at vdd through the clamp on mid, so stress moves by under 1 mV.
+     - Serious
+     - xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together is the stress fault. The gate then rises within a nanosecond and the main switch sees about VDD + 0.8 V gate to drain after a full-scale step.
+     - @R22@
+   * - R23
+     - SIGNOFF PASS cannot be reached while the no_protection entry aimed at stress stands as a listed miss, so a plan that waits for PASS never moves on.
+     - Serious
+     - The bar for work beyond the specification is SIGNOFF OPEN with nothing pending but that listed miss and the project's own targets with three recorded attempts.
+     - signoff/pending, printed by CI.
+   * - R24
+     - Once clkgen is drawn, the late_bot patch to the schematic alone no longer reaches the extracted clkgen that every row simulates, and the guard row passes.
+     - Serious
+     - The late_bot fault patches the clkgen layout script and the schematic together, with build = "make layout", in the configuration that holds the guard row.
+     - Open until clkgen is drawn. While clkgen is a schematic the patch reaches every run and the clkgen_sampling_order row catches it.
+   * - R25
+     - A leaner clock generator cannot reach the 0.2 uW target at fast: driving trk and bot alone costs 35 nW, which leaves about 41 nW for the rest of clkgen against about 84 nW today, and each lever left had failed before.
+     - Serious
+     - The drawn clkgen keeps its circuit, less trkb, and is not aimed at the power target. The target stays open with its attempts.
+     - power bench at every corner, power-target in signoff/pending, doc/failures.rst (power at the fast corner).
+   * - R26
+     - The stress margin at slow is trk_n dipping through its coupling to trk at the sampling edge, and a faster trk fall for the real load adds an estimated 3 to 10 mV against 5.7 mV of margin.
+     - Minor
+     - Only the edge that misses its row is sped up, and the stress bench is rerun at slow and at ss, 1.08 V, 85 C.
+     - @R26@
+   * - R27
+     - A memory term keyed to the previous sample cannot carry the comparator fixture's recovery, which drifts 13.8, 6.4, 4.3, 3.4 and 2.8 uV/us over the five holds after one level change.
+     - Minor
+     - The recovery is a state of the model that persists across samples, with two time constants in seconds fitted on the step run, and the model is held to 3 dB at slow and fast as well.
+     - @R27@
+   * - R28
+     - Integrator figures recorded before the redraw of clkgen and the 1 MS/s mode go stale, and nothing compares committed model parameter files with what the model bench writes.
+     - Minor
+     - The integrator's datasheet comes after the drawn macro and the 1 MS/s mode, and the model bench will compare the committed parameter files.
+     - Open. It comes with the integrator's datasheet.
+   * - R29
+     - Figures disagreed between documents (stress at tt, the stalled crossings, Ron at slow), the convergence run predated the drawn core, ``make sim`` failed on a fresh clone because it did not build the layout, and the layout image carried a machine path.
+     - Minor
+     - One current figure per quantity with history in the past tense, the convergence run repeated on the extracted core, ``make sim`` builds the layout first, and the render names the layout by its repository-relative path.
+     - @R29@
+   * - R30
+     - The two 'tool:' rows rested on an incomplete diagnosis. The stall is a diverged Newton step across a whole clk edge, after which the PSP gate current is NaN and every retry starts from it, and it repeats bit for bit under a changed wire capacitor.
+     - Serious
+     - Breakpoints through every clk and en edge of every transient, from an isolated source.
+     - @R30@
+

@@ -70,7 +70,7 @@ Notch at the output pin
    A 0.4 um via pad on the new Metal1 output sat at the end of a 0.26 um wire that stopped 0.02 um short of the contact's Metal1, and the kit's deck reported M1.b. The output wire is now 0.4 um tall from the contact to the cell edge.
 
 Phase coupling in the drawn switch
-   On the first extracted core the stress bench read 107 mV over vdd at fast and 139 mV at slow, against 35 to 42 mV on the schematic. The trk wiring ran beside trk_n and trk_n_fast, which swing the other way, mostly as Metal2 columns at minimum space (about 0.22 fF/um), 3.4 fF each way per switch, and every trk edge kicked them past the rails through xclamp and xtrk_n_p. The cell now has one trk column for the upper row, the vdd track between trk and trk_n, and wider drain columns. Slow then read 57.7 mV, because boost_gate falls at the track edge while mid and the gate float, through about 1.2 fF of track coupling. The boot_bot track, which xreset holds at that edge, now lies between boost_gate and the mid and gate tracks, and xmid_hold is 1.5 um wide instead of 1 um (the layout alone stopped at 49.5 mV). The extracted core reads 44.3 mV at slow, 36.8 mV at tt and 29.2 mV at fast, and the limit at slow is now trk_n dipping at the sampling edge through 0.72 fF to trk.
+   On the first extracted core the stress bench read 107 mV over vdd at fast and 139 mV at slow, against 35 to 42 mV on the schematic. The trk wiring ran beside trk_n and trk_n_fast, which swing the other way, mostly as Metal2 columns at minimum space (about 0.22 fF/um), 3.4 fF each way per switch, and every trk edge kicked them past the rails through xclamp and xtrk_n_p. The cell now has one trk column for the upper row, the vdd track between trk and trk_n, and wider drain columns. Slow then read 57.7 mV, because boost_gate falls at the track edge while mid and the gate float, through about 1.2 fF of track coupling. The boot_bot track, which xreset holds at that edge, now lies between boost_gate and the mid and gate tracks, and xmid_hold is 1.5 um wide instead of 1 um (the layout alone stopped at 49.5 mV). The extracted core then read 44.3 mV at slow, 35.9 mV at tt and 29.2 mV at fast, and the limit at slow became trk_n dipping at the sampling edge through 0.72 fF to trk.
 
 Column beside the input gate
    Moving devices between the rows twice put the input device's gate column beside a long column from the upper row (first xcharge's vdd, then xboost's boost_gate), each adding about 1 fF to the gate. xinput now sits under the main switch's gate, so that their gate columns meet.
@@ -113,3 +113,7 @@ Faults
 
 Protection-device fault not caught by the stress row
    The planned fault removes xprotect from the schematic and the layout script and joins its drain (the switch gate) to its source (mid). In this design mid carries the clamp xclamp, which holds it at vdd in track, so the merged node holds the gate at vdd, the gate is never boosted and no device goes past the rails. The stress bench reads 45.1, 36.9 and 29.6 mV at slow, tt and fast with the slip, against 44.3, 35.9 and 29.2 mV without it (extracted core built from the patched script). The slip does break the switch, and the function bench reads 110.6 LSB of held error at tt, so a second fault entry aims the same patch at the function row and catches it. The stress entry stays in as a listed miss in signoff/pending. Removing xclamp so that the slip would overstress a device would weaken the design, so the clamp stays.
+
+Input-device fault weaker on the extracted core
+   The stress fault draws xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together. On the schematic it read 106.5, 346.4 and 33.9 mV over vdd at tt, slow and fast (stress bench). On the extracted core built from the patched script it reads 36.1, 133.0 and 29.7 mV, because the extracted gate and lower-plate wiring (5.9 and 18.8 fF) slow the gate rise, and at tt and fast the worst device is then not the main switch. The stress row catches it at slow, where the main switch sees 1.21 V from gate to drain after a full-scale step. The first patched layout stopped with seven wiring conflicts, because the short device's centre moved by 2.35 um and its gate column landed on columns of the upper row. The patch moves the short device back, so that its gate column stays under the main switch's gate column as the 5 um device's does.
+

@@ -8,7 +8,8 @@ set coupling [file join $root tcl coupling.tcl]
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
-foreach path [list $header $cells $load $coupling [file join $kit libs.tech ngspice .spiceinit]] {
+set points [file join $root benches edges.spice]
+foreach path [list $header $cells $load $points $coupling [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -100,6 +101,13 @@ puts $channel "vinp inps 0 [pwl $inp]"
 puts $channel "vinn inns 0 [pwl $inn]"
 puts $channel "rinp inps inp 500"
 puts $channel "rinn inns inn 500"
+puts $channel ""
+puts $channel "* trk rise, bot fall, trk fall and bot rise repeat every period"
+puts $channel ".include $points"
+foreach {name time} [list trk_rise $start bot_fall [expr {$start + $track}] \
+        trk_fall [expr {$start + $track + $bot_lead}] bot_rise [expr {$start + $track + $bot_lead + $bot_lag}]] {
+    puts $channel [format "x%s_points edge_points delay=%.6e period=%.6e" $name $time $period]
+}
 puts $channel ""
 puts $channel ".control"
 puts $channel "save v(inps) v(inns) v(outp) v(outn) v(trk) v(bot)"

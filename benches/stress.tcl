@@ -15,7 +15,8 @@ if {[llength $schematic] == 0} {
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
-foreach path [list $header $cells $top $load $harness {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
+set clock [file join $root benches clock.spice]
+foreach path [list $header $cells $top $load $harness $clock {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -64,14 +65,12 @@ if {[catch {
     fail $message
 }
 
-# clock edges: rising at 100 ns + k 4 us, falling 2 us later
-set clock "pulse(0 {vdd} 100n 2n 2n 1.998u 4u)"
-
 # input extremes swapped in the middle of every hold, so every track starts a full scale away
 set swap_p "pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)"
 set swap_n "pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)"
 
-# case: supply, clock, enable, inputs, initial conditions, guesses, stop time, tran option
+# case: supply, enable, its edges, inputs, initial conditions, guesses, stop time, tran option
+# every case runs the 250 kS/s clock of benches/clock.spice
 # power-up starts from zero with uic, where every source is at zero, so the start
 # is complete. Every other case must converge at its operating point, with the
 # phases as guesses and the hold nodes, which float in dc, set to the opposite
@@ -80,7 +79,7 @@ set phases [list v(trk)=0 "v(trkb)={vdd}" "v(bot)={vdd}"]
 set held [list v(outp)=0.2 v(outn)=1.0]
 set cases [dict create]
 dict set cases powerup [dict create \
-    supply "pwl(0 0 1u {vdd})" clock $clock enable "{vdd}" \
+    supply "pwl(0 0 1u {vdd})" enable "{vdd}" edges {} \
     inp $swap_p inn $swap_n ic {} nodeset {} stop 13u start uic]
 set ic {}
 foreach node [concat $discharged $plates] {
@@ -88,21 +87,28 @@ foreach node [concat $discharged $plates] {
 }
 lappend ic {*}$held
 dict set cases startup [dict create \
-    supply "{vdd}" clock $clock enable "{vdd}" \
+    supply "{vdd}" enable "{vdd}" edges {} \
     inp 1.0 inn 0.2 ic $ic nodeset $phases stop 10u start {}]
 dict set cases steps [dict create \
-    supply "{vdd}" clock $clock enable "{vdd}" \
+    supply "{vdd}" enable "{vdd}" edges {} \
     inp $swap_p inn $swap_n ic $held nodeset $phases stop 17u start {}]
 
 # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
-set enable "pwl(0 {vdd} 2.099u {vdd} 2.101u 0 4.101u 0 4.103u {vdd}"
-append enable " 6.101u {vdd} 6.103u 0 8.099u 0 8.101u {vdd})"
+set enable "pwl(0 {vdd}"
+set level "{vdd}"
+set edges {}
+foreach {time next} [list 2.099e-6 0 4.101e-6 "{vdd}" 6.101e-6 0 8.099e-6 "{vdd}"] {
+    append enable [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
+    set level $next
+    lappend edges $time
+}
+append enable ")"
 dict set cases enable [dict create \
-    supply "{vdd}" clock $clock enable $enable \
+    supply "{vdd}" enable $enable edges $edges \
     inp $swap_p inn $swap_n ic $held nodeset $phases stop 13u start {}]
 
 proc write_deck {path name setup nodes} {
-    global header cells top load harness
+    global header cells top load harness clock
     set channel [open $path w]
     puts $channel "thrumboot stress: $name"
     puts $channel ".include $header"
@@ -111,8 +117,13 @@ proc write_deck {path name setup nodes} {
     puts $channel ".include $load"
     puts $channel ""
     puts $channel "vdd vdd 0 [dict get $setup supply]"
-    puts $channel "vclk clks 0 [dict get $setup clock]"
+    puts $channel ".include $clock"
     puts $channel "ven ens 0 [dict get $setup enable]"
+    set index 0
+    foreach time [dict get $setup edges] {
+        incr index
+        puts $channel [format "xen_points%d edge_points delay=%.4e period=1" $index $time]
+    }
     puts $channel "vinp inps 0 [dict get $setup inp]"
     puts $channel "vinn inns 0 [dict get $setup inn]"
     puts $channel ".include $harness"

@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout rules signoff converge crossings spectrum plots clean
+.PHONY: sim test unit layout rules signoff converge crossings stalls spectrum plots clean
 
 SIMDIR := build/signoff/thrumboot.sim
 
@@ -51,6 +51,10 @@ plots: layout
 
 converge:
 	$(TCLSH) benches/converge.tcl
+
+# clock-edge stalls with and without the edge time points, in runs/stalls.txt
+stalls:
+	$(TCLSH) benches/stalls.tcl
 
 clean:
 	rm -rf build

@@ -1,8 +1,10 @@
-# make converge: sfdr and function at tt, as signed off and with reltol and the
-# step near edges cut tenfold, recorded in runs/converge.txt
+# make converge: sfdr and function at tt, as signed off and with reltol, the
+# output step and the spacing of the edge time points cut tenfold, recorded in
+# runs/converge.txt
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root tcl stalls.tcl]
 
 proc figures {text bench} {
     set found {}
@@ -32,7 +34,7 @@ proc run_log_figures {log} {
 
 # tighter copy of a signoff run folder
 proc tighten {bench} {
-    set source build/signoff/thrumboot.sim.$bench/spec/$bench/tt
+    set source build/converge/signed_off.$bench/spec/$bench/tt
     set target build/converge/$bench
     file delete -force $target
     file mkdir [file dirname $target]
@@ -48,6 +50,9 @@ proc tighten {bench} {
     }
     set finer [expr {[string map {n e-9 u e-6} $step] / 10.0}]
     regsub {\ntran \S+ } $deck "\ntran $finer " deck
+    if {[catch {stalls::denser_points $deck 10} deck]} {
+        error "converge: the $bench deck: $deck"
+    }
     set channel [open $target/run.sp w]
     puts -nonewline $channel $deck
     close $channel
@@ -70,10 +75,22 @@ proc tighten {bench} {
     return $target
 }
 
+set commit [exec git rev-parse --short HEAD]
+set dirty [expr {[string trim [exec git status --porcelain --untracked-files=no -- . ":!runs/converge.txt"]] ne ""}]
+set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+set netlists "not printed"
+set core extracted
+
 set record {}
 set moved_too_far 0
 foreach {bench figure bound} {function error_lsb 0.1 sfdr sfdr_dbc 0.5} {
-    set output [exec signoff sim signoff/thrumboot.toml $bench --corner tt 2>@1]
+    set output [exec signoff sim signoff/thrumboot.toml $bench --corner tt -j 1 \
+        --out build/converge/signed_off.$bench 2>@1]
+    regexp -line {^Not a sign-off\. (.*?); runs} $output -> netlists
+    set cells [stalls::read_file build/converge/signed_off.$bench/spec/$bench/tt/cells.spice]
+    if {![regexp -line {^\* core, extracted} $cells]} {
+        set core schematic
+    }
     set base [figures $output $bench]
     if {![dict exists $base $figure]} {
         error "converge: signoff sim $bench gave no $figure"
@@ -109,8 +126,11 @@ foreach {bench figure bound} {function error_lsb 0.1 sfdr sfdr_dbc 0.5} {
 
 file mkdir runs
 set channel [open runs/converge.txt w]
-puts $channel "# written by make converge (benches/converge.tcl), schematic at tt"
-puts $channel "# tight: reltol 1e-5, trtol 0.7, output step a tenth; limits 0.1 LSB and 0.5 dB"
+puts $channel "# written by make converge (benches/converge.tcl) at tt"
+puts $channel "# date $date"
+puts $channel "# commit $commit[expr {$dirty ? ", with uncommitted changes in the tree" : ""}]"
+puts $channel "# netlists: $netlists (signoff's note); core: $core"
+puts $channel "# tight: reltol 1e-5, trtol 0.7, output step and edge point spacing a tenth; limits 0.1 LSB and 0.5 dB"
 foreach line $record {
     puts $channel $line
     puts $line

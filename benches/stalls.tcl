@@ -42,17 +42,19 @@ proc git {args} {
 }
 
 set commit [git rev-parse --short HEAD]
+set full_commit [git rev-parse HEAD]
 set dirty [expr {[string trim [git status --porcelain --untracked-files=no -- . ":!$record"]] ne ""}]
 set date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 set started [clock seconds]
 
-# two copies of the committed tree, one with an inert edge_points
+# two copies of the committed tree, one with an inert edge_points; both come
+# from the commit read at the start, so a commit made during the run changes neither
 proc make_tree {name} {
-    global folder
+    global folder full_commit
     set tree [file join $folder $name]
     file delete -force $tree
     file mkdir $tree
-    if {[catch {exec git archive --format=tar HEAD | tar -x -C $tree} message]} {
+    if {[catch {exec git archive --format=tar $full_commit | tar -x -C $tree} message]} {
         fail "cannot copy the committed tree into $tree: $message"
     }
     set path [file join $tree benches edges.spice]
@@ -268,7 +270,7 @@ lappend lines "commit $commit[expr {$dirty ? ", with uncommitted changes in the 
 lappend lines "netlists: [dict get $results with netlists] (signoff's note); every offset, function, startup"
 lappend lines "and sfdr run simulated the core as Magic extracted it from build/layout/core.gds"
 lappend lines ""
-lappend lines "Both sets run in a copy of the committed tree (git archive HEAD) under $folder."
+lappend lines "Both sets run in a copy of the committed tree (git archive $commit) under $folder."
 lappend lines "with: as committed. without: benches/edges.spice with the pwl of edge_points made 0, so"
 lappend lines "that every edge_points instance adds no time point; nothing else differs."
 lappend lines "Commands, in each copy, -j $jobs --out build/stalls/NAME:"

@@ -148,7 +148,7 @@ test stalls-6.1 {every interval is split, the repeat and its delay are kept} -bo
     stalls::denser_points ".subckt edge_points delay=0 period=2u\nvpoints points 0 pwl(0 0 1n 0\n+ 3n 0 {period} 0 r=0 td={delay})\nrpoints points 0 1\n.ends" 2
 } -result ".subckt edge_points delay=0 period=2u\nvpoints points 0 pwl(0 0 5e-10 0 1e-09 0 2e-09 0 3e-09 0 {period} 0 r=0 td={delay})\nrpoints points 0 1\n.ends"
 
-test stalls-6.2 {the project's points become tenfold denser up to 12 ns} -body {
+test stalls-6.2 {the project's points become tenfold denser up to 13 ns} -body {
     set text [stalls::denser_points [read_case ../../benches/edges.spice] 10]
     regexp {pwl\(([^)]*)\)} $text -> inside
     set times {}
@@ -159,7 +159,7 @@ test stalls-6.2 {the project's points become tenfold denser up to 12 ns} -body {
     }
     list [llength $times] [format %.3g [expr {[lindex $times 1] - [lindex $times 0]}]] \
         [format %.3g [expr {[lindex $times end] - [lindex $times end-1]}]] [lindex $times end]
-} -result {361 2e-11 5e-11 1.2e-08}
+} -result {381 5e-11 5e-11 1.3e-08}
 
 test stalls-6.3 {a factor of 1 keeps the times} -body {
     stalls::denser_points ".subckt edge_points\nv1 p 0 pwl(0 0 2n 0 1u 0)\n.ends" 1

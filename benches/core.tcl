@@ -15,12 +15,12 @@ foreach path [list $header $cells $load $points $coupling [file join $kit libs.t
     }
 }
 
-# phase timing from the clock generator bench at each corner (ns)
+# phase timing from the clock generator bench at each corner, with the core as its load (ns)
 # bot falling to trk falling, trk falling to bot rising, 10-90% edge
 set phases {
-    tt {2.0 4.0 0.7}
-    ss {2.8 6.3 0.9}
-    ff {1.4 2.8 0.5}
+    tt {2.1 4.1 0.6}
+    ss {3.1 6.4 0.8}
+    ff {1.6 2.9 0.5}
 }
 set process [setting SIGNOFF_PROCESS]
 if {![dict exists $phases $process]} {

@@ -82,7 +82,7 @@ Benches
 -------
 
 Transient stalls at clock edges
-   About one transient in fifty stops with "timestep too small" between 0.6 and 3 ns into a clk edge, at every corner and on the schematic as well as the extracted core. In 180 mismatch runs of the clkgen bench at slow, four stalled. Two of the five sfdr crossings runs (262 edges each) stalled, at ff 1.08 V 85 C and at ss devices with bcs passives, and three of 30 offset runs at slow stalled on the schematic core. A matrix dump after a stall holds NaN throughout. The node that ngspice names (ibias, clk, xclk.gaten) is only the first that its convergence test reaches, and the comparator fixture is not the cause, because the offset bench without it still stalls. The event is chaotic: a change of 0.03% in an unrelated wire capacitor, or any other change of the step sequence, moves or removes it. gmin, KLU, itl4 up to 100, rshunt of 1e12 and 1e14, trtol of 1, a 2 ns maximum step, trapezoidal integration and a resistor bias each left stalls in a wider sample. The same 180 clkgen runs with the gate-tunnelling switch of the PSP model cards turned off (swigate = 0 in a local copy of the kit's model cards, used for that diagnosis only) did not stall once, so the NaN most likely comes from the gate-current part of the model near a bias that a Newton iterate can land on. A second local copy with the NMOS gate-current curvature factor GC3 set to zero, a parameter that enters only the gate-current expressions of PSP103, made every one of those 180 runs stall at its first clk edges (the one examined shows the same NaN), and so does that copy applied to the NMOS of the inverters alone. The model rebuilt with OpenVAF from the kit's Verilog-A source runs through that case once its gate-channel current (Igc0 in PSP103_module.include) is zero, while removing the overlap currents or the source-drain partition of the channel current changes nothing. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol let that case run through. The kit's model cards are what every figure uses, so the stall stays open. Each run uses fixed seeds, so a given netlist either stalls or runs through on every repeat. On the final netlist one offset run at slow and the startup run at tt stall, and both rows stand in signoff/pending with the reason "tool:".
+   About one transient in thirty to fifty stopped with "timestep too small" 0.3 to 3 ns after a clk or en edge, at every corner and on the schematic as well as the extracted core. On the drawn core one offset run at slow, the startup run at tt and the sfdr crossing with ss devices and bcs passives stopped, and the offset and startup rows stood in signoff/pending as tool rows. The stall is not a property of the circuit. After a long step, the first step through a clk edge spans the whole edge and Newton diverges. In the startup run at tt the iterates swung between 2 and 21 V for 23 iterations before reaching 1e13 V, the PSP gate current then overflowed and the junction currents turned NaN. ngspice evaluates OSDI devices at the last Newton iterate, so every retry down to 2.5e-20 s started from that NaN and the run stopped. The runs are deterministic, and that stall repeated bit for bit with a wire capacitor changed by 0.1 % and by 10 %. The gate-channel current of the model is where the NaN first appears (the kit's Verilog-A source rebuilt with OpenVAF ran through once Igc0 in PSP103_module.include was zero), but the cause is the diverged step. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol, or a 2 ns maximum step cured it. Every transient deck now has time points through each of its clk and en edges from an isolated source (benches/edges.spice), every 0.2 ns for 4 ns and every 0.5 ns to 12 ns after the edge, so the step stays short through the edge and through clkgen's transitions that follow it. The first version of these points began on the edge itself, and the sfdr crossing at ff, 1.08 V, 85 C still stopped at 484.1 us, the start of a clk edge, because a long step landed on that first point. Two more points in the nanosecond before each edge cured it (90.15 dBc), as did a 10 ns maximum step at a much higher cost (90.06 dBc). runs/stalls.txt (``make stalls``) records the stall counts with and without the points and how far the figures move. With the points, the stress figure rose from 35.9 to 38.5 mV at tt and from 44.3 to 45.7 mV at slow, because trk falls about 0.05 ns later at the sampling edge and trk_n_low dips deeper. A run of the power-up case at tt with reltol 1e-5 read 38.8 mV both with and without the points, so the earlier figure was under-resolved.
 
 Solver stalls and failed operating points
    The comparator fixture's bias node stalled the solver at slow in the offset, startup and sfdr benches, and some mismatch draws and the clk-high start found no operating point. The fixture now has 1 pF of bias decoupling, the [spice] options hold abstol 1e-11, the transient benches start from zero with uic, and the startup bench gives the clock phases as nodesets so that its initial conditions hold at t = 0.

@@ -2,8 +2,8 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval fit {
-    namespace export least_squares polynomial evaluate quadratic2 evaluate2 exponential \
-        sample crossing integral window
+    namespace export least_squares polynomial evaluate chebyshev evaluate_chebyshev quadratic2 evaluate2 \
+        exponential sample crossing integral window resample recovery_state recovery minimize
 }
 
 proc fit::check_numbers {name values} {
@@ -165,6 +165,45 @@ proc fit::evaluate {coefficients x {center 0.0}} {
     set value 0.0
     foreach coefficient [lreverse $coefficients] {
         set value [expr {$value * $offset + $coefficient}]
+    }
+    return $value
+}
+
+# Chebyshev series sum c_k T_k(s), s = (2x - low - high) / (high - low), so that
+# on a full-scale sine from low to high the k-th term is the k-th harmonic alone
+
+proc fit::check_span {low high} {
+    check_numbers span [list $low $high]
+    if {$high <= $low} {
+        error "span from $low to $high is empty"
+    }
+}
+
+proc fit::chebyshev_terms {x low high order} {
+    set s [expr {(2.0 * $x - $low - $high) / ($high - $low)}]
+    set terms [list 1.0 $s]
+    for {set k 2} {$k <= $order} {incr k} {
+        lappend terms [expr {2.0 * $s * [lindex $terms end] - [lindex $terms end-1]}]
+    }
+    lrange $terms 0 $order
+}
+
+proc fit::chebyshev {xs ys order low high} {
+    check_order $order
+    check_span $low $high
+    check_points [expr {$order + 2}] x $xs y $ys
+    set rows {}
+    foreach x $xs {
+        lappend rows [chebyshev_terms $x $low $high $order]
+    }
+    least_squares $rows $ys
+}
+
+proc fit::evaluate_chebyshev {coefficients x low high} {
+    check_span $low $high
+    set value 0.0
+    foreach coefficient $coefficients term [chebyshev_terms $x $low $high [expr {[llength $coefficients] - 1}]] {
+        set value [expr {$value + $coefficient * $term}]
     }
     return $value
 }
@@ -416,4 +455,297 @@ proc fit::window {ts ys start stop} {
         lappend values [lindex $ys $i]
     }
     list $times $values
+}
+
+# values at start + i step for i = 0 .. count - 1, linear between points
+proc fit::resample {ts ys start step count} {
+    check_wave $ts $ys
+    if {![string is integer -strict $count] || $count < 1} {
+        error "point count must be a positive integer, got \"$count\""
+    }
+    check_numbers grid [list $start $step]
+    if {$step <= 0} {
+        error "grid step must be positive, got $step"
+    }
+    set stop [expr {$start + ($count - 1) * $step}]
+    if {$start < [lindex $ts 0] || $stop > [lindex $ts end] * (1.0 + 1e-12)} {
+        error "grid from $start to $stop lies outside the waveform, [lindex $ts 0] to [lindex $ts end]"
+    }
+    set values {}
+    set j [locate $ts $start]
+    set last [expr {[llength $ts] - 1}]
+    for {set i 0} {$i < $count} {incr i} {
+        set t [expr {$start + $i * $step}]
+        while {$j < $last - 1 && [lindex $ts [expr {$j + 1}]] <= $t} {
+            incr j
+        }
+        set k [expr {min($j + 1, $last)}]
+        set t0 [lindex $ts $j]
+        set t1 [lindex $ts $k]
+        if {$t1 <= $t0} {
+            lappend values [expr {double([lindex $ys $k])}]
+        } else {
+            set y0 [lindex $ys $j]
+            lappend values [expr {$y0 + ([lindex $ys $k] - $y0) * min(1.0, ($t - $t0) / ($t1 - $t0))}]
+        }
+    }
+    return $values
+}
+
+# recovery state of the comparator fixture, as in the model: on a grid of step
+# seconds, u moves by du/dt = 1 - lambda u with
+#   lambda = 1 / (tau_on (1 + exp(-(d - center) / width))) + 1 / tau_off
+# and ln u by coupling times each change of the side's own level; d is the
+# difference at the start of each step, and u starts settled; returns ln u at
+# every point
+proc fit::recovery_state {differences levels step tau_on tau_off center width coupling} {
+    check_numbers difference $differences
+    check_numbers level $levels
+    check_numbers parameter [list $step $tau_on $tau_off $center $width $coupling]
+    if {$step <= 0 || $tau_on <= 0 || $tau_off <= 0 || $width <= 0} {
+        error "step, time constants and width must be positive, got $step, $tau_on, $tau_off, $width"
+    }
+    if {[llength $differences] == 0} {
+        error "no differences to run the state on"
+    }
+    if {[llength $levels] != [llength $differences]} {
+        error "[llength $levels] levels for [llength $differences] differences"
+    }
+    recovery_run $differences $levels $step $tau_on $tau_off $center $width $coupling
+}
+
+proc fit::recovery_run {differences levels step tau_on tau_off center width coupling} {
+    set rate_off [expr {1.0 / $tau_off}]
+    set states {}
+    set u ""
+    foreach d $differences v $levels {
+        if {$u ne ""} {
+            set decay [expr {exp(-$rate * $step)}]
+            set u [expr {($u * $decay + (1.0 - $decay) / $rate) * exp($coupling * ($v - $previous))}]
+        }
+        set argument [expr {-($d - $center) / $width}]
+        set rate [expr {($argument > 700.0 ? 0.0 : 1.0 / ($tau_on * (1.0 + exp($argument)))) + $rate_off}]
+        if {$u eq ""} {
+            set u [expr {1.0 / $rate}]
+        }
+        set previous $v
+        lappend states [expr {log($u)}]
+    }
+    return $states
+}
+
+# Nelder-Mead simplex: the point where the command, called with a point
+# appended, returns its least value; scales set the first simplex
+proc fit::minimize {command start scales {iterations 400} {tolerance 1e-10}} {
+    check_numbers start $start
+    check_numbers scale $scales
+    set n [llength $start]
+    if {$n == 0 || [llength $scales] != $n} {
+        error "[llength $scales] scales for [llength $start] coordinates"
+    }
+    set simplex [list $start]
+    for {set i 0} {$i < $n} {incr i} {
+        set point $start
+        lset point $i [expr {[lindex $point $i] + [lindex $scales $i]}]
+        lappend simplex $point
+    }
+    set values {}
+    foreach point $simplex {
+        lappend values [minimize_value $command $point]
+    }
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set order [lsort -real -indices $values]
+        set sorted {}
+        set sorted_values {}
+        foreach index $order {
+            lappend sorted [lindex $simplex $index]
+            lappend sorted_values [lindex $values $index]
+        }
+        set simplex $sorted
+        set values $sorted_values
+        set best [lindex $values 0]
+        set worst [lindex $values end]
+        if {$worst - $best <= $tolerance * (abs($best) + $tolerance)} {
+            break
+        }
+
+        # centroid of all but the worst
+        set centroid [lrepeat $n 0.0]
+        foreach point [lrange $simplex 0 end-1] {
+            for {set i 0} {$i < $n} {incr i} {
+                lset centroid $i [expr {[lindex $centroid $i] + [lindex $point $i] / $n}]
+            }
+        }
+        set reflected [minimize_along $centroid [lindex $simplex end] -1.0]
+        set reflected_value [minimize_value $command $reflected]
+        if {$reflected_value < $best} {
+            set expanded [minimize_along $centroid [lindex $simplex end] -2.0]
+            set expanded_value [minimize_value $command $expanded]
+            if {$expanded_value < $reflected_value} {
+                lset simplex end $expanded
+                lset values end $expanded_value
+            } else {
+                lset simplex end $reflected
+                lset values end $reflected_value
+            }
+            continue
+        }
+        if {$reflected_value < [lindex $values end-1]} {
+            lset simplex end $reflected
+            lset values end $reflected_value
+            continue
+        }
+        set contracted [minimize_along $centroid [lindex $simplex end] 0.5]
+        set contracted_value [minimize_value $command $contracted]
+        if {$contracted_value < $worst} {
+            lset simplex end $contracted
+            lset values end $contracted_value
+            continue
+        }
+
+        # shrink towards the best
+        set first [lindex $simplex 0]
+        for {set j 1} {$j <= $n} {incr j} {
+            set point [minimize_along $first [lindex $simplex $j] 0.5]
+            lset simplex $j $point
+            lset values $j [minimize_value $command $point]
+        }
+    }
+    set index [lindex [lsort -real -indices $values] 0]
+    if {![expr {[lindex $values $index] < Inf}]} {
+        error "no point of the search gives a finite value"
+    }
+    list [lindex $simplex $index] [lindex $values $index]
+}
+
+# centroid + factor (point - centroid)
+proc fit::minimize_along {centroid point factor} {
+    set result {}
+    foreach c $centroid p $point {
+        lappend result [expr {$c + $factor * ($p - $c)}]
+    }
+    return $result
+}
+
+proc fit::minimize_value {command point} {
+    set value [{*}$command $point]
+    if {![string is double -strict $value] || $value != $value} {
+        error "the search command returned \"$value\" at $point"
+    }
+    return $value
+}
+
+# recovery fit: tau_on, tau_off, center, width and coupling of recovery_state
+# and the gain that turns ln u into volts at the hold node, from drifts read
+# over windows; each trace is {differences levels} on one grid, and each
+# window is {trace from to drift}, from and to being grid indices
+proc fit::recovery {step traces windows} {
+    check_numbers step [list $step]
+    if {$step <= 0} {
+        error "grid step must be positive, got $step"
+    }
+    if {[llength $traces] == 0} {
+        error "no traces to fit the recovery on"
+    }
+    set index 0
+    foreach trace $traces {
+        if {[llength $trace] != 2} {
+            error "trace $index is not {differences levels}"
+        }
+        lassign $trace differences levels
+        if {[llength $differences] < 2 || [llength $levels] != [llength $differences]} {
+            error "trace $index holds [llength $differences] differences and [llength $levels] levels"
+        }
+        check_numbers "trace $index difference" $differences
+        check_numbers "trace $index level" $levels
+        incr index
+    }
+    if {[llength $windows] < 8} {
+        error "[llength $windows] windows are too few for the recovery fit, which needs at least 8"
+    }
+    foreach window $windows {
+        if {[llength $window] != 4} {
+            error "window \"$window\" is not {trace from to drift}"
+        }
+        lassign $window trace from to drift
+        foreach value [list $trace $from $to] {
+            if {![string is integer -strict $value]} {
+                error "window \"$window\" holds \"$value\" where an index belongs"
+            }
+        }
+        if {$trace < 0 || $trace >= [llength $traces]} {
+            error "window \"$window\" names trace $trace of [llength $traces]"
+        }
+        if {$from < 0 || $to <= $from || $to >= [llength [lindex $traces $trace 0]]} {
+            error "window \"$window\" does not lie within its trace"
+        }
+        check_numbers drift [list $drift]
+    }
+
+    # coarse grid for a start, then the simplex in logarithms of the times and width
+    set best ""
+    foreach tau_on [list [expr {2.0 * $step}] [expr {20.0 * $step}]] {
+        foreach tau_off {5e-6 3e-5 2e-4} {
+            foreach center {-0.3 -0.15 0.0 0.15 0.3} {
+                foreach width {0.015 0.05} {
+                    foreach coupling {-15.0 0.0 15.0} {
+                        set point [list [expr {log($tau_on)}] [expr {log($tau_off)}] $center [expr {log($width)}] $coupling]
+                        set value [recovery_residual $step $traces $windows $point]
+                        if {$best eq "" || $value < [lindex $best 1]} {
+                            set best [list $point $value]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    # a simplex can stall on a ridge, so it is started again from where it ended
+    set point [lindex $best 0]
+    for {set round 0} {$round < 3} {incr round} {
+        lassign [minimize [list fit::recovery_residual $step $traces $windows] $point {1.0 1.0 0.05 0.5 5.0} 400 1e-9] point value
+    }
+    lassign $point log_on log_off center log_width coupling
+    lassign [recovery_gain $step $traces $windows $point] gain residual
+    if {$gain == 0.0} {
+        error "the windows show no recovery"
+    }
+    dict create tau_on [expr {exp($log_on)}] tau_off [expr {exp($log_off)}] center $center \
+        width [expr {exp($log_width)}] coupling $coupling gain $gain rms [expr {sqrt($residual / [llength $windows])}]
+}
+
+# gain in closed form and the residual that it leaves
+proc fit::recovery_gain {step traces windows point} {
+    lassign $point log_on log_off center log_width coupling
+    set states {}
+    foreach trace $traces {
+        lassign $trace differences levels
+        lappend states [recovery_run $differences $levels $step [expr {exp($log_on)}] [expr {exp($log_off)}] \
+            $center [expr {exp($log_width)}] $coupling]
+    }
+    set product 0.0
+    set spread 0.0
+    set variation 0.0
+    foreach window $windows {
+        lassign $window trace from to drift
+        set change [expr {[lindex $states $trace $to] - [lindex $states $trace $from]}]
+        set product [expr {$product + $change * $drift}]
+        set spread [expr {$spread + $change * $change}]
+        set variation [expr {$variation + $drift * $drift}]
+    }
+    if {$spread == 0.0} {
+        return [list 0.0 $variation]
+    }
+    list [expr {$product / $spread}] [expr {max(0.0, $variation - $product * $product / $spread)}]
+}
+
+# tau_on below the grid step, where it trades with the centre, tau_off above
+# 10 ms or below 10 tau_on, a width outside 1 mV to 1 V, a centre beyond the
+# input range and a coupling beyond 200 per volt are out of bounds
+proc fit::recovery_residual {step traces windows point} {
+    lassign $point log_on log_off center log_width coupling
+    if {$log_on < log($step) || $log_off > log(1e-2) || $log_off < $log_on + log(10.0)
+            || $log_width < log(1e-3) || $log_width > 0.0 || abs($center) > 0.8 || abs($coupling) > 200.0} {
+        return Inf
+    }
+    lindex [recovery_gain $step $traces $windows $point] 1
 }

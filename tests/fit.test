@@ -206,4 +206,261 @@ test fit-5.8 {waveform with falling time} -body {
     fit::sample {0 2 1} {0 1 2} 0.5
 } -returnCodes error -result {times must not fall, but 1 follows 2}
 
+# Chebyshev series
+
+# planted series on [0.2, 1.0] at n levels
+proc planted_chebyshev {coefficients n} {
+    set xs {}
+    set ys {}
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {0.2 + 0.8 * $i / ($n - 1)}]
+        lappend xs $x
+        lappend ys [fit::evaluate_chebyshev $coefficients $x 0.2 1.0]
+    }
+    list $xs $ys
+}
+
+test fit-6.1 {terms are cos(k theta) at x = centre + half-span cos(theta)} -body {
+    set theta 0.7
+    set terms [fit::chebyshev_terms [expr {0.6 + 0.4 * cos($theta)}] 0.2 1.0 5]
+    set expected {}
+    for {set k 0} {$k <= 5} {incr k} {
+        lappend expected [expr {cos($k * $theta)}]
+    }
+    all_near $terms $expected 1e-12
+} -result 1
+
+test fit-6.2 {a fifth and a seventh term are recovered, odd signs kept} -body {
+    lassign [planted_chebyshev {5e-4 -2.5e-4 4e-5 0.0 -3e-6 6e-6 0.0 -2.5e-6} 41] xs ys
+    set forward [fit::chebyshev $xs $ys 9 0.2 1.0]
+    lassign [planted_chebyshev {5e-4 2.5e-4 4e-5 0.0 -3e-6 -6e-6 0.0 2.5e-6} 41] xs ys
+    set negated [fit::chebyshev $xs $ys 9 0.2 1.0]
+    list [all_near $forward {5e-4 -2.5e-4 4e-5 0.0 -3e-6 6e-6 0.0 -2.5e-6 0.0 0.0} 1e-12] \
+        [all_near $negated {5e-4 2.5e-4 4e-5 0.0 -3e-6 -6e-6 0.0 2.5e-6 0.0 0.0} 1e-12]
+} -result {1 1}
+
+test fit-6.3 {a cubic in powers is 3/4 T1 + 1/4 T3} -body {
+    # s^3 with s = (x - 0.6) / 0.4
+    set xs {}
+    set ys {}
+    foreach x {0.2 0.3 0.45 0.6 0.7 0.85 1.0} {
+        lappend xs $x
+        lappend ys [expr {(($x - 0.6) / 0.4) ** 3}]
+    }
+    all_near [fit::chebyshev $xs $ys 3 0.2 1.0] {0.0 0.75 0.0 0.25} 1e-12
+} -result 1
+
+test fit-6.4 {point order does not matter} -body {
+    lassign [planted_chebyshev {1.0 -0.5 0.25 0.125 -0.0625} 17] xs ys
+    set forward [fit::chebyshev $xs $ys 4 0.2 1.0]
+    set backward [fit::chebyshev [lreverse $xs] [lreverse $ys] 4 0.2 1.0]
+    all_near $backward $forward 1e-12
+} -result 1
+
+test fit-6.5 {the span maps to -1 and 1} -body {
+    all_near [list [fit::evaluate_chebyshev {0.0 1.0} 0.2 0.2 1.0] [fit::evaluate_chebyshev {0.0 0.0 1.0} 1.0 0.2 1.0] \
+        [fit::evaluate_chebyshev {0.0 0.0 0.0 1.0} 0.5 0.2 1.0]] {-1.0 1.0 0.6875} 1e-12
+} -result 1
+
+test fit-6.6 {too few points for the order} -body {
+    fit::chebyshev {0.2 0.6 1.0} {1 2 3} 2 0.2 1.0
+} -returnCodes error -result {3 points are too few, the fit needs at least 4}
+
+test fit-6.7 {an empty span} -body {
+    fit::chebyshev {0.2 0.4 0.6 0.8} {1 2 3 4} 1 1.0 0.2
+} -returnCodes error -result {span from 1.0 to 0.2 is empty}
+
+test fit-6.8 {a garbled value} -body {
+    fit::chebyshev {0.2 0.4 0.6 0.8} {1 2 x 4} 1 0.2 1.0
+} -returnCodes error -result {y 2 is not a finite number: "x"}
+
+# uniform grid
+
+test fit-7.1 {resampling a ramp at points between and on the table's points} -body {
+    all_near [fit::resample {0 1 3 4} {0 2 6 8} 0.5 0.75 5] {1.0 2.5 4.0 5.5 7.0} 1e-12
+} -result 1
+
+test fit-7.2 {a step in the table is kept} -body {
+    fit::resample {0 1 1 2} {0 0 1 1} 0.0 0.5 5
+} -result {0.0 0.0 1.0 1.0 1.0}
+
+test fit-7.3 {a grid past the waveform fails} -body {
+    fit::resample {0 1 2} {0 1 2} 0.5 0.5 5
+} -returnCodes error -result {grid from 0.5 to 2.5 lies outside the waveform, 0 to 2}
+
+test fit-7.4 {a count that is not a positive integer} -body {
+    fit::resample {0 1 2} {0 1 2} 0.0 0.5 2.5
+} -returnCodes error -result {point count must be a positive integer, got "2.5"}
+
+# recovery state and its fit
+
+# differences held for counts of 20 ns steps
+proc held_levels {levels count} {
+    set trace {}
+    foreach level $levels {
+        lappend trace {*}[lrepeat $count $level]
+    }
+    return $trace
+}
+
+test fit-8.1 {a settled start stays put} -body {
+    set states [fit::recovery_state [lrepeat 50 0.3] [lrepeat 50 0.75] 20e-9 2e-9 3e-5 -0.1 0.03 10.0]
+    set rate [expr {1.0 / (2e-9 * (1.0 + exp(-0.4 / 0.03))) + 1.0 / 3e-5}]
+    list [llength $states] [all_near $states [lrepeat 50 [expr {-log($rate)}]] 1e-9]
+} -result {50 1}
+
+test fit-8.2 {turned off, u rises from its on value towards tau_off} -body {
+    # deep on for one step, then off for 1000 steps of 20 ns
+    set levels [held_levels {0.8 -0.8} 1001]
+    set states [fit::recovery_state $levels [lrepeat 2002 0.5] 20e-9 2e-9 3e-5 -0.1 0.03 0.0]
+    set on [expr {1.0 / (1.0 / (2e-9 * (1.0 + exp(-0.9 / 0.03))) + 1.0 / 3e-5)}]
+    set t [expr {1000 * 20e-9}]
+    set rate_off [expr {1.0 / (2e-9 * (1.0 + exp(0.7 / 0.03))) + 1.0 / 3e-5}]
+    set u [expr {1.0 / $rate_off + ($on - 1.0 / $rate_off) * exp(-$t * $rate_off)}]
+    near [lindex $states 2001] [expr {log($u)}] 1e-6
+} -result 1
+
+test fit-8.3 {the centre is the difference of half the on rate, on either side of zero} -body {
+    set tau_on 1e-6
+    set high [lindex [fit::recovery_state {0.1} {0.6} 20e-9 $tau_on 1e-2 0.1 0.03 0.0] 0]
+    set low [lindex [fit::recovery_state {-0.1} {0.6} 20e-9 $tau_on 1e-2 -0.1 0.03 0.0] 0]
+    set half [expr {-log(1.0 / (2.0 * $tau_on) + 1.0 / 1e-2)}]
+    list [near $high $half 1e-9] [near $low $half 1e-9]
+} -result {1 1}
+
+test fit-8.4 {each change of the level moves ln u by the coupling, either sign} -body {
+    # settled on, where the rate is so slow that u barely moves over one step
+    set rising [fit::recovery_state {0.8 0.8} {0.5 0.52} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
+    set falling [fit::recovery_state {0.8 0.8} {0.5 0.48} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
+    list [near [expr {[lindex $rising 1] - [lindex $rising 0]}] 0.3 1e-4] \
+        [near [expr {[lindex $falling 1] - [lindex $falling 0]}] -0.3 1e-4]
+} -result {1 1}
+
+test fit-8.5 {a garbled difference} -body {
+    fit::recovery_state {0.1 0.2 nan} {0.5 0.5 0.5} 20e-9 1e-9 1e-5 0.0 0.03 0.0
+} -returnCodes error -result {difference 2 is not a finite number: "nan"}
+
+test fit-8.6 {a time constant of zero} -body {
+    fit::recovery_state {0.1 0.2} {0.5 0.5} 20e-9 0 1e-5 0.0 0.03 0.0
+} -returnCodes error -result {step, time constants and width must be positive, got 20e-9, 0, 1e-5, 0.03}
+
+test fit-8.7 {levels that do not match the differences} -body {
+    fit::recovery_state {0.1 0.2} {0.5} 20e-9 1e-7 1e-5 0.0 0.03 0.0
+} -returnCodes error -result {1 levels for 2 differences}
+
+proc quadratic_bowl {point} {
+    lassign $point x y
+    expr {($x - 1.5) ** 2 + 10.0 * ($y + 0.25) ** 2}
+}
+
+proc rosenbrock {point} {
+    lassign $point x y
+    expr {(1.0 - $x) ** 2 + 100.0 * ($y - $x * $x) ** 2}
+}
+
+test fit-9.1 {the simplex finds a bowl's minimum} -body {
+    lassign [fit::minimize quadratic_bowl {0.0 0.0} {0.5 0.5}] point value
+    list [all_near $point {1.5 -0.25} 1e-4] [expr {$value < 1e-8}]
+} -result {1 1}
+
+test fit-9.2 {and the bottom of a curved valley} -body {
+    lassign [fit::minimize rosenbrock {-1.2 1.0} {0.5 0.5} 2000 1e-14] point value
+    all_near $point {1.0 1.0} 1e-3
+} -result 1
+
+test fit-9.3 {a command that returns no number} -body {
+    fit::minimize {string cat x} {0.0} {1.0}
+} -returnCodes error -result {the search command returned "x0.0" at 0.0}
+
+test fit-9.4 {scales that do not match the start} -body {
+    fit::minimize quadratic_bowl {0.0 0.0} {1.0}
+} -returnCodes error -result {1 scales for 2 coordinates}
+
+# planted recovery: each difference held 200 steps of 20 ns, with an excursion
+# to the opposite full scale over its first 30 steps on every third, a side's
+# level at 0.6 V + d/2, windows from 0.6 us to 1.6 us and 1.6 us to 3.6 us
+# after each change, on both signs of each difference
+proc planted_recovery {tau_on tau_off center width coupling gain} {
+    set levels {0.8 -0.8 0.8 -0.4 0.4 -0.2 0.2 -0.1 0.6 -0.6 -0.15 -0.8 0.0 0.3 -0.3 0.8 -0.25 0.1
+        -0.5 0.05 -0.05 0.7 -0.12 -0.7 0.15}
+    set traces {}
+    set windows {}
+    foreach sign {1 -1} index {0 1} {
+        set scaled {}
+        foreach level $levels {
+            lappend scaled [expr {$sign * $level}]
+        }
+        set trace {}
+        set index_level 0
+        foreach level $scaled {
+            if {$index_level % 3 == 2} {
+                lappend trace {*}[lrepeat 30 [expr {$level > 0 ? -0.8 : 0.8}]] {*}[lrepeat 170 $level]
+            } else {
+                lappend trace {*}[lrepeat 200 $level]
+            }
+            incr index_level
+        }
+        set own {}
+        foreach d $trace {
+            lappend own [expr {0.6 + $d / 2.0}]
+        }
+        lappend traces [list $trace $own]
+        set states [fit::recovery_state $trace $own 20e-9 $tau_on $tau_off $center $width $coupling]
+        for {set k 1} {$k < [llength $levels]} {incr k} {
+            foreach {from to} {30 80 80 180} {
+                set a [expr {$k * 200 + $from}]
+                set b [expr {$k * 200 + $to}]
+                lappend windows [list $index $a $b [expr {$gain * ([lindex $states $b] - [lindex $states $a])}]]
+            }
+        }
+    }
+    list $traces $windows
+}
+
+proc recovery_found {result expected tolerance} {
+    set found {}
+    foreach key {tau_on tau_off center width coupling gain} {
+        lappend found [dict get $result $key]
+    }
+    set worst 0.0
+    foreach value $found target $expected {
+        set worst [expr {max($worst, abs($value - $target) / abs($target))}]
+    }
+    expr {$worst <= $tolerance ? "within" : "found $found"}
+}
+
+test fit-10.1 {planted recovery constants are found} -body {
+    lassign [planted_recovery 60e-9 2e-5 -0.12 0.025 12.0 4e-5] traces windows
+    recovery_found [fit::recovery 20e-9 $traces $windows] {60e-9 2e-5 -0.12 0.025 12.0 4e-5} 0.05
+} -result within
+
+test fit-10.2 {a positive centre, a negative coupling and a negative gain are found with their signs} -body {
+    lassign [planted_recovery 60e-9 2e-5 0.12 0.025 -12.0 -4e-5] traces windows
+    recovery_found [fit::recovery 20e-9 $traces $windows] {60e-9 2e-5 0.12 0.025 -12.0 -4e-5} 0.05
+} -result within
+
+test fit-10.3 {too few windows} -body {
+    lassign [planted_recovery 60e-9 2e-5 -0.12 0.025 12.0 4e-5] traces windows
+    fit::recovery 20e-9 $traces [lrange $windows 0 6]
+} -returnCodes error -result {7 windows are too few for the recovery fit, which needs at least 8}
+
+test fit-10.4 {a window past its trace} -body {
+    lassign [planted_recovery 60e-9 2e-5 -0.12 0.025 12.0 4e-5] traces windows
+    fit::recovery 20e-9 $traces [linsert $windows 0 {0 4900 5000 1e-6}]
+} -returnCodes error -result {window "0 4900 5000 1e-6" does not lie within its trace}
+
+test fit-10.5 {a garbled drift} -body {
+    lassign [planted_recovery 60e-9 2e-5 -0.12 0.025 12.0 4e-5] traces windows
+    fit::recovery 20e-9 $traces [linsert $windows 0 {0 10 20 1e-6x}]
+} -returnCodes error -result {drift 0 is not a finite number: "1e-6x"}
+
+test fit-10.6 {windows with no drift} -body {
+    lassign [planted_recovery 60e-9 2e-5 -0.12 0.025 12.0 4e-5] traces windows
+    set flat {}
+    foreach window $windows {
+        lappend flat [lreplace $window 3 3 0.0]
+    }
+    fit::recovery 20e-9 $traces $flat
+} -returnCodes error -result {the windows show no recovery}
+
 cleanupTests

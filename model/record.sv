@@ -41,14 +41,41 @@ module record;
         return text.atoi();
     endfunction
 
+    // strobe time into each clock, in the hold from 2.2 ns to 2 us after clk falls
+    function automatic real strobe_plusarg();
+        string text;
+        real value;
+        int digits, i;
+
+        if (!$value$plusargs("strobe=%s", text))
+            return 3.1e-6;
+        digits = 0;
+        i = 0;
+        while (i < text.len() && ((text[i] >= "0" && text[i] <= "9") || text[i] == ".")) begin
+            digits += text[i] != ".";
+            i++;
+        end
+        if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+            i++;
+            if (i < text.len() && text[i] == "-") i++;
+            while (i < text.len() && text[i] >= "0" && text[i] <= "9") i++;
+        end
+        if (digits == 0 || i != text.len() || $sscanf(text, "%f", value) != 1)
+            $fatal(1, "record: +strobe must be a time in seconds, got \"%s\"", text);
+        if (!(value >= 2.1032e-6 && value <= 4.101e-6))
+            $fatal(1, "record: +strobe=%s is not in the hold, 2.1032e-6 to 4.101e-6 s into the clock", text);
+        return value;
+    endfunction
+
     initial begin
         string out;
         int points, bin, fd;
-        real f_in, held;
+        real f_in, held, strobe;
 
         if (!$value$plusargs("out=%s", out) || out == "")
             $fatal(1, "record: +out is required");
         points = positive_plusarg("points");
+        strobe = strobe_plusarg();
         bin = positive_plusarg("bin");
         if (2 * bin >= points)
             $fatal(1, "record: +bin=%0d is not below half of +points=%0d", bin, points);
@@ -77,9 +104,9 @@ module record;
             end
         join_none
 
-        // strobes in the middle of each hold after three warm-up clocks
+        // strobes after three warm-up clocks, in the middle of each hold unless +strobe says otherwise
         for (int k = 3; k < points + 3; k++) begin
-            #(3.1e-6 + 4e-6 * k - $realtime);
+            #(strobe + 4e-6 * k - $realtime);
             held = outp - outn;
             if (held - held != 0.0)
                 $fatal(1, "record: held value %0d is not finite", k - 3);

@@ -25,15 +25,21 @@ module thrumboot #(
     localparam real ramp_limit = 10e-9;
     localparam real refresh = 20e-9;
 
-    // tables (vdd and vss are not modelled)
-    real corner_vdd, temp_k, v_center, r_source, c_hold, t_bot;
-    real ron [5];
-    real ped [5];
-    real leak_00, leak_10, leak_01, leak_20, leak_11, leak_02;
+    localparam int ped_order = 11;
+    localparam int keys = 36;
 
-    string names [22] = '{"corner_vdd", "temp_k", "v_center", "r_source", "c_hold", "t_bot",
-        "ron_0", "ron_1", "ron_2", "ron_3", "ron_4", "ped_0", "ped_1", "ped_2", "ped_3", "ped_4",
-        "leak_00", "leak_10", "leak_01", "leak_20", "leak_11", "leak_02"};
+    // tables (vdd and vss are not modelled)
+    real corner_vdd, temp_k, v_center, v_half, r_source, c_hold, t_bot;
+    real ron [5];
+    real ped [ped_order + 1];
+    real leak_00, leak_10, leak_01, leak_20, leak_11, leak_02;
+    real rec_tau_on, rec_tau_off, rec_center, rec_width, rec_coupling, rec_gain;
+
+    string names [keys] = '{"corner_vdd", "temp_k", "v_center", "v_half", "r_source", "c_hold", "t_bot",
+        "ron_0", "ron_1", "ron_2", "ron_3", "ron_4",
+        "ped_0", "ped_1", "ped_2", "ped_3", "ped_4", "ped_5", "ped_6", "ped_7", "ped_8", "ped_9", "ped_10", "ped_11",
+        "leak_00", "leak_10", "leak_01", "leak_20", "leak_11", "leak_02",
+        "rec_tau_on", "rec_tau_off", "rec_center", "rec_width", "rec_coupling", "rec_gain"};
 
     string path = PARAMS;
     int noise = NOISE;
@@ -46,6 +52,13 @@ module thrumboot #(
     real t_change [2];
     real u_change [2];
     real slope [2];
+
+    // recovery of the comparator fixture's input device, ln u of its state u in seconds,
+    // and the difference and level at its last step
+    real recovery [2];
+    real t_recovery = -1.0;
+    real d_recovery [2];
+    real v_recovery [2];
 
     bit tracking = 0;
     bit holding = 0;
@@ -63,10 +76,27 @@ module thrumboot #(
         return ron[0] + x * (ron[1] + x * (ron[2] + x * (ron[3] + x * ron[4])));
     endfunction
 
+    // Chebyshev series in s = (v - v_center) / v_half
     function real pedestal(real v);
-        real x;
-        x = v - v_center;
-        return ped[0] + x * (ped[1] + x * (ped[2] + x * (ped[3] + x * ped[4])));
+        real s, t_previous, t_now, t_next, sum;
+        s = (v - v_center) / v_half;
+        t_previous = 1.0;
+        t_now = s;
+        sum = ped[0] + ped[1] * s;
+        for (int k = 2; k <= ped_order; k++) begin
+            t_next = 2.0 * s * t_now - t_previous;
+            t_previous = t_now;
+            t_now = t_next;
+            sum += ped[k] * t_now;
+        end
+        return sum;
+    endfunction
+
+    // rate at which u settles, from the difference of the side's own level less the other's
+    function real recovery_rate(real d);
+        real argument;
+        argument = -(d - rec_center) / rec_width;
+        return (argument > 700.0 ? 0.0 : 1.0 / (rec_tau_on * (1.0 + $exp(argument)))) + 1.0 / rec_tau_off;
     endfunction
 
     function real leak(real h, real u);
@@ -109,9 +139,41 @@ module thrumboot #(
         u_update[side] = u;
     endtask
 
+    // du/dt = 1 - rate u over the step since the last call, at the difference that held then,
+    // and ln u moved by rec_coupling times the change of the level; in hold the level moves
+    // by rec_gain times the change of ln u
+    // it runs on the refresh grid and at the clock edges, as the bench's fit does on its own
+    // 20 ns grid, and not at every input change, which nearly doubled the time of a record
+    task recover(real t);
+        real dt, rate, decay, u, moved;
+        dt = t - t_recovery;
+        for (int side = 0; side < 2; side++) begin
+            if (t_recovery < 0) begin
+                d_recovery[side] = level[side] - level[1 - side];
+                recovery[side] = -$ln(recovery_rate(d_recovery[side]));
+            end else if (dt > 0) begin
+                rate = recovery_rate(d_recovery[side]);
+                decay = $exp(-rate * dt);
+                u = $exp(recovery[side]) * decay + (1.0 - decay) / rate;
+                moved = $ln(u) + rec_coupling * (level[side] - v_recovery[side]) - recovery[side];
+                recovery[side] += moved;
+                if (holding)
+                    level[side] += rec_gain * moved;
+            end
+        end
+        if (t_recovery < 0 || dt > 0) begin
+            for (int side = 0; side < 2; side++) begin
+                d_recovery[side] = level[side] - level[1 - side];
+                v_recovery[side] = level[side];
+            end
+            t_recovery = t;
+        end
+    endtask
+
     task update();
         advance(0, $realtime, input_at(0, $realtime));
         advance(1, $realtime, input_at(1, $realtime));
+        recover($realtime);
         outp = level[0];
         outn = level[1];
     endtask
@@ -212,8 +274,8 @@ module thrumboot #(
     endfunction
 
     task automatic load(string file);
-        real entry [22];
-        int found [22];
+        real entry [keys];
+        int found [keys];
         int fd, number, index;
         string line, key, text, extra;
         real value;
@@ -254,19 +316,26 @@ module thrumboot #(
         corner_vdd = entry[0];
         temp_k = entry[1];
         v_center = entry[2];
-        r_source = entry[3];
-        c_hold = entry[4];
-        t_bot = entry[5];
-        for (int k = 0; k < 5; k++) begin
-            ron[k] = entry[6 + k];
-            ped[k] = entry[11 + k];
-        end
-        leak_00 = entry[16];
-        leak_10 = entry[17];
-        leak_01 = entry[18];
-        leak_20 = entry[19];
-        leak_11 = entry[20];
-        leak_02 = entry[21];
+        v_half = entry[3];
+        r_source = entry[4];
+        c_hold = entry[5];
+        t_bot = entry[6];
+        for (int k = 0; k < 5; k++)
+            ron[k] = entry[7 + k];
+        for (int k = 0; k <= ped_order; k++)
+            ped[k] = entry[12 + k];
+        leak_00 = entry[24];
+        leak_10 = entry[25];
+        leak_01 = entry[26];
+        leak_20 = entry[27];
+        leak_11 = entry[28];
+        leak_02 = entry[29];
+        rec_tau_on = entry[30];
+        rec_tau_off = entry[31];
+        rec_center = entry[32];
+        rec_width = entry[33];
+        rec_coupling = entry[34];
+        rec_gain = entry[35];
 
         if (!(c_hold > 0))
             $fatal(1, "thrumboot: %s: key c_hold must be positive, got %g", file, c_hold);
@@ -274,6 +343,13 @@ module thrumboot #(
             $fatal(1, "thrumboot: %s: key temp_k must be positive, got %g", file, temp_k);
         if (t_bot < 0)
             $fatal(1, "thrumboot: %s: key t_bot must not be negative, got %g", file, t_bot);
+        if (!(v_half > 0))
+            $fatal(1, "thrumboot: %s: key v_half must be positive, got %g", file, v_half);
+        if (!(rec_tau_on > 0) || !(rec_tau_off > 0))
+            $fatal(1, "thrumboot: %s: keys rec_tau_on and rec_tau_off must be positive, got %g and %g",
+                file, rec_tau_on, rec_tau_off);
+        if (!(rec_width > 0))
+            $fatal(1, "thrumboot: %s: key rec_width must be positive, got %g", file, rec_width);
     endtask
 
     initial begin

@@ -9,7 +9,8 @@ module thrumboot_tb;
     localparam real temp_k = 300.0;
     localparam real t_bot = 1.5e-9;
     localparam real ron_0 = 700.0, ron_1 = -150.0, ron_2 = 200.0, ron_3 = 50.0, ron_4 = -20.0;
-    localparam real ped_0 = 0.8e-3, ped_1 = -1.5e-3, ped_2 = 2e-3, ped_3 = -4e-3, ped_4 = 1e-3;
+    localparam real v_half = 0.4;
+    real ped [12] = '{0.8e-3, -1.5e-3, 2e-3, -4e-3, 1e-3, 6e-5, -3e-5, 2e-5, -1e-5, 7e-6, -5e-6, 3e-6};
     localparam real leak_00 = 2.0, leak_10 = -200.0, leak_01 = 200.0;
     localparam real leak_20 = 50.0, leak_11 = -30.0, leak_02 = 20.0;
 
@@ -25,14 +26,24 @@ module thrumboot_tb;
     thrumboot #(.PARAMS("tests/cases/model_tb.par"), .NOISE(1), .SEED(7)) again (vdd, vss, en, clk, inp, inn, again_p, again_n);
     thrumboot #(.PARAMS("tests/cases/model_tb.par"), .NOISE(1), .SEED(8)) other (vdd, vss, en, clk, inp, inn, other_p, other_n);
 
+    // terms of tests/cases/model_recovery.par
+    localparam real rec_tau_on = 100e-9, rec_tau_off = 20e-6, rec_width = 0.02, rec_gain = 50e-6;
+    real recovering_p, recovering_n;
+    thrumboot #(.PARAMS("tests/cases/model_recovery.par"), .NOISE(0)) recovering (vdd, vss, en, clk, inp, inn,
+        recovering_p, recovering_n);
+
     function automatic real ron(real v);
         real x = v - v_center;
         return ron_0 + ron_1 * x + ron_2 * x ** 2 + ron_3 * x ** 3 + ron_4 * x ** 4;
     endfunction
 
+    // T_k(s) = cos(k acos(s))
     function automatic real pedestal(real v);
-        real x = v - v_center;
-        return ped_0 + ped_1 * x + ped_2 * x ** 2 + ped_3 * x ** 3 + ped_4 * x ** 4;
+        real s = (v - v_center) / v_half;
+        real sum = 0;
+        foreach (ped[k])
+            sum += ped[k] * $cos(k * $acos(s));
+        return sum;
     endfunction
 
     function automatic real leak(real h, real u);
@@ -130,6 +141,41 @@ module thrumboot_tb;
         check("droop", quiet_n - start_n > 0 && magnitude(quiet_n - expected_n) < 1e-3 * magnitude(expected_n - start_n),
             $sformatf("held %.4f V, input 0.9 V: %.4e V in %.2f us, expected %.4e V",
                 start_n, quiet_n - start_n, ($realtime - t) * 1e6, expected_n - start_n));
+
+        // recovery: from settled with p above n, the levels swap at the next track, and the
+        // p side drifts over each later hold by rec_gain ln(u(end) / u(start)), u rising from its
+        // on value towards the off rate's 1 / rate from the swap; n stays put
+        for (int k = 0; k < 6; k++)
+            cycle(1.0, 0.2, 0);
+        inp = 0.2;
+        inn = 1.0;
+        #1e-6;
+        to_grid(4e-9);
+        t = $realtime;
+        for (int k = 0; k < 5; k++) begin
+            real u_on, rate_off, u_start, u_end, expected, drift_p, drift_n;
+            #(t + 4e-6 * k - $realtime) clk = 1;
+            #2e-6 clk = 0;
+            #(t_bot + 1e-9);
+            to_grid(-1e-12);
+            start_p = recovering_p;
+            start_n = recovering_n;
+            u_start = $realtime - t;
+            #1.9e-6;
+            to_grid(-1e-12);
+            u_end = $realtime - t;
+            u_on = 1.0 / (1.0 / (rec_tau_on * (1.0 + $exp(-0.8 / rec_width))) + 1.0 / rec_tau_off);
+            rate_off = 1.0 / (rec_tau_on * (1.0 + $exp(0.8 / rec_width))) + 1.0 / rec_tau_off;
+            u_start = 1.0 / rate_off + (u_on - 1.0 / rate_off) * $exp(-rate_off * u_start);
+            u_end = 1.0 / rate_off + (u_on - 1.0 / rate_off) * $exp(-rate_off * u_end);
+            expected = rec_gain * $ln(u_end / u_start);
+            drift_p = recovering_p - start_p;
+            drift_n = recovering_n - start_n;
+            check("recovery", magnitude(drift_p / expected - 1) < 0.02 && magnitude(drift_n) < 1e-3 * expected,
+                $sformatf("hold %0d after the swap: p drifts %.4f uV, expected %.4f uV; n drifts %.2e uV",
+                    k + 1, drift_p * 1e6, expected * 1e6, drift_n * 1e6));
+        end
+        #(t + 20e-6 - $realtime);
 
         // kT/C draws: repeated by their seed, independent per side, of the right size
         sigma = $sqrt(1.380649e-23 * temp_k / c_hold);

@@ -87,9 +87,15 @@ proc fails_with {pattern name args} {
 
 # self-checking testbench
 
-test model-1.1 {the testbench passes every check} -body {
-    lassign [run thrumboot_tb +params=[case model_tb]] status output
+# no +params, which would take the place of each instance's own file
+test model-1.1 {the testbench passes every check} -setup {
+    set here [pwd]
+    cd $root
+} -body {
+    lassign [run thrumboot_tb] status output
     list $status [regexp -line {^PASS thrumboot_tb$} $output] [regexp -line {^FAIL} $output]
+} -cleanup {
+    cd $here
 } -result {0 1 0}
 
 test model-1.2 {the testbench stops without its parameter file} -body {
@@ -105,13 +111,15 @@ test model-2.1 {offset cancels, gain and track lag show on every strobe} -body {
     expr {$worst < 0.5e-6 ? "within" : "off by $worst V"}
 } -result within
 
-test model-2.2 {a cubic pedestal gives its third harmonic and even terms cancel} -body {
+# T3(a sin x) = (3 a^3 - 3 a) sin x - a^3 sin 3x, a the side's amplitude over v_half
+test model-2.2 {a third Chebyshev term gives its third harmonic and even terms cancel} -body {
     set result [dft::analyze [record cubic model_cubic +points=128 +bin=61 +noise=0] 128 61]
     set pi [expr {acos(-1.0)}]
     set omega [expr {2.0 * $pi * 61.0 / 128.0 * 250e3}]
     set side [expr {0.4 / sqrt(1.0 + ($omega * 1.2e-9) ** 2)}]
-    set cubic 8e-3
-    set expected [expr {20.0 * log10((2.0 * $side + 1.5 * $cubic * $side ** 3) / (0.5 * $cubic * $side ** 3))}]
+    set a [expr {$side / 0.4}]
+    set c3 8e-3
+    set expected [expr {20.0 * log10(($side + 3.0 * $c3 * ($a ** 3 - $a)) / ($c3 * $a ** 3))}]
     list [dict get $result spur_bin] [expr {abs([dict get $result sfdr_dbc] - $expected) < 0.5}] \
         [expr {abs([dict get $result thd_db] - $expected) < 0.5}]
 } -result {55 1 1}
@@ -135,6 +143,19 @@ test model-2.4 {a seed repeats its draws and another seed does not} -body {
     list [worst_difference $first $again] [expr {[worst_difference $first $other] > 1e-6}]
 } -result {0.0 1}
 
+# both strobes 10 ns after a point of the model's 20 ns refresh grid, where outputs are read;
+# the model steps the decay on that grid, which leaves about 1 uV against the exponential
+test model-2.5 {the strobe time moves the read within the hold} -body {
+    set early [record early model_decay +points=128 +bin=61 +noise=0 +strobe=2.13e-6]
+    set late [record late model_decay +points=128 +bin=61 +noise=0 +strobe=3.11e-6]
+    set expected [expr {exp(-1e4 * (3.11e-6 - 2.13e-6))}]
+    set worst 0.0
+    foreach a $early b $late {
+        set worst [expr {max($worst, abs($b - $expected * $a))}]
+    }
+    expr {$worst < 5e-6 ? "within" : "off by $worst V"}
+} -result within
+
 # parameter files and plusargs that must stop the run
 
 test model-3.1 {a missing parameter file} -body {
@@ -147,7 +168,7 @@ test model-3.2 {no parameter file given} -body {
 } -result {1 1}
 
 test model-3.3 {a value that is not a plain number} -body {
-    fails_with {model_garbled\.par:6: value of c_hold is not a finite number: "1p"} record \
+    fails_with {model_garbled\.par:7: value of c_hold is not a finite number: "1p"} record \
         +params=[case model_garbled] +out=[file join $work garbled.txt] +points=8 +bin=3
 } -result {1 1}
 
@@ -157,18 +178,28 @@ test model-3.4 {a missing key} -body {
 } -result {1 1}
 
 test model-3.5 {an unknown key} -body {
-    fails_with {model_unknown_key\.par:13: unknown key ron_5} record \
+    fails_with {model_unknown_key\.par:14: unknown key ron_5} record \
         +params=[case model_unknown_key] +out=[file join $work unknown.txt] +points=8 +bin=3
 } -result {1 1}
 
 test model-3.6 {a repeated key} -body {
-    fails_with {model_duplicate_key\.par:16: key ped_1 repeated from line 14} record \
+    fails_with {model_duplicate_key\.par:17: key ped_1 repeated from line 15} record \
         +params=[case model_duplicate_key] +out=[file join $work duplicate.txt] +points=8 +bin=3
 } -result {1 1}
 
 test model-3.7 {a hold capacitance of zero} -body {
     fails_with {model_nonpositive\.par: key c_hold must be positive} record \
         +params=[case model_nonpositive] +out=[file join $work nonpositive.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.10 {a recovery time constant of zero} -body {
+    fails_with {model_recovery_garbled\.par: keys rec_tau_on and rec_tau_off must be positive} record \
+        +params=[case model_recovery_garbled] +out=[file join $work recovery.txt] +points=8 +bin=3
+} -result {1 1}
+
+test model-3.11 {a recovery key missing} -body {
+    fails_with {model_missing_recovery\.par: key rec_coupling missing} record \
+        +params=[case model_missing_recovery] +out=[file join $work missing_recovery.txt] +points=8 +bin=3
 } -result {1 1}
 
 test model-3.8 {an overflowing value} -setup {
@@ -180,7 +211,7 @@ test model-3.8 {an overflowing value} -setup {
     puts -nonewline $channel [string map {"ped_0 1e-3" "ped_0 1e999"} $text]
     close $channel
 } -body {
-    fails_with {overflow\.par:13: value of ped_0 is not a finite number} record \
+    fails_with {overflow\.par:14: value of ped_0 is not a finite number} record \
         +params=$path +out=[file join $work overflow.txt] +points=8 +bin=3
 } -result {1 1}
 
@@ -191,8 +222,10 @@ test model-3.9 {record plusargs that are missing or garbled} -body {
         [fails_with {\+points must be a positive integer, got "12x"} record $params $out +points=12x +bin=3] \
         [fails_with {\+bin=4 is not below half of \+points=8} record $params $out +points=8 +bin=4] \
         [fails_with {\+noise must be 0 or 1, got "2"} record $params $out +points=8 +bin=3 +noise=2] \
-        [fails_with {\+seed must be an integer, got "x"} record $params $out +points=8 +bin=3 +seed=x]
-} -result {{1 1} {1 1} {1 1} {1 1} {1 1}}
+        [fails_with {\+seed must be an integer, got "x"} record $params $out +points=8 +bin=3 +seed=x] \
+        [fails_with {\+strobe must be a time in seconds, got "3.1us"} record $params $out +points=8 +bin=3 +strobe=3.1us] \
+        [fails_with {\+strobe=1e-6 is not in the hold} record $params $out +points=8 +bin=3 +strobe=1e-6]
+} -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
 
 file delete -force $work
 cleanupTests

@@ -11,6 +11,7 @@ set temp [setting SIGNOFF_TEMP]
 set top [file join $root benches toplevel.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]
+set stimulus [file join $root benches stimulus.spice]
 set sources [list [file join $root model thrumboot.sv] [file join $root model record.sv]]
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
@@ -18,23 +19,25 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 if {![string is double -strict $temp] || $temp <= -273.15} {
     fail "SIGNOFF_TEMP is not a temperature: \"$temp\""
 }
-foreach path [list $header $cells $top $load $harness {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
+foreach path [list $header $cells $top $load $harness $stimulus [file join $root benches edges.spice] {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
 }
 
-# bench clock as in benches/sfdr.sp: clk mid-swing rising at 101 ns and falling
-# at 2.101 us, every 4 us; en from 21 ns
+# bench clock from benches/stimulus.spice: clk mid-swing rising at 101 ns and
+# falling at 2.101 us, every 4 us; en from 21 ns
 set period 4e-6
 set clock_fall 2.101e-6
 set strobe 3.1e-6
+set hold_start 2.13e-6
 set warmup 3
 set center 0.6
 set source_ohms 500.0
 set fs 250e3
 set amplitude 0.4
 set order 4
+set pedestal_order 11
 
 # per-side deviations from the centre: nine levels from 0.2 to 1.0 V
 set deviations {0.4 0.3 0.2 0.1}
@@ -63,6 +66,23 @@ set droop_settle 8
 set droop_input {0.2 0.6 1.0}
 set droop_move 2.15e-6
 set droop_window {2.3e-6 4.05e-6}
+
+# recovery run: per clock an optional step in track to an excursion and a step
+# to the level that is held, at times after the track start, as a sine near
+# half the sample rate turns the fixture's input devices off and on in track;
+# held runs of one level show the recovery over the holds that follow
+set track_start 0.1e-6
+set excursions {
+    {-0.8 -0.4 0.6e-6 1.5e-6} {0.8 0.5 0.5e-6 1.7e-6} {-0.8 -0.2 0.9e-6 1.8e-6} {0.7 0.6 0.4e-6 1.2e-6}
+    {-0.6 -0.6 0.3e-6 1.9e-6} {0.8 0.3 1.0e-6 1.6e-6} {-0.8 -0.7 0.2e-6 1.4e-6} {0.6 0.1 0.7e-6 1.85e-6}
+    {-0.8 -0.3 0.5e-6 1.75e-6} {0.8 0.8 0.4e-6 1.9e-6} {-0.4 -0.15 0.8e-6 1.6e-6} {0.8 0.4 0.3e-6 1.5e-6}
+    {-0.8 -0.55 1.2e-6 1.9e-6} {0.5 0.2 0.6e-6 1.8e-6} {-0.8 -0.8 0.2e-6 1.0e-6} {0.8 0.7 0.6e-6 1.7e-6}
+}
+set held_before {{0.8 4} {-0.8 5} {0.8 3} {-0.4 5} {0.4 3} {-0.2 4} {0.2 3} {-0.1 3}}
+set held_after {{-0.8 4} {0.3 3} {-0.3 4} {0.0 3}}
+set held_step 1.0e-6
+set recovery_grid 20e-9
+set recovery_windows {{2.13e-6 3.1e-6} {3.1e-6 4.05e-6}}
 
 # records: 128 strobed samples at 61/128 fs on transistors and model, a slow
 # one at 1/128 fs to tell static spurs from dynamic ones, 4096 points of model
@@ -117,17 +137,15 @@ proc staircase {deviations k0} {
 }
 
 proc write_deck {name inp inn saves stop} {
-    global header cells top load harness
+    global header cells top load harness stimulus
     set channel [open $name.sp w]
     puts $channel "thrumboot model: $name"
     puts $channel ".include $header"
     puts $channel ".include $cells"
     puts $channel ".include $top"
     puts $channel ".include $load"
+    puts $channel ".include $stimulus"
     puts $channel ""
-    puts $channel "vdd vdd 0 pwl(0 0 10n {vdd})"
-    puts $channel "vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)"
-    puts $channel "ven ens 0 pwl(0 0 20n 0 22n {vdd})"
     puts $channel "vinp inps 0 $inp"
     puts $channel "vinn inns 0 $inn"
     puts $channel ".include $harness"
@@ -196,6 +214,9 @@ proc read_run {name stop} {
     if {$last < $stop - 1e-9} {
         fail "$name: waveforms end at $last s, expected $stop s"
     }
+    if {[catch {fit::check_wave [dict get $table time] [dict get $table time]} message]} {
+        fail "$name: $message"
+    }
     return $table
 }
 
@@ -206,17 +227,28 @@ proc column {table name} {
     dict get $table $name
 }
 
-# value of a column at time t, from the points within span of it
-proc value_at {table name t {span 100e-9}} {
-    lassign [fit::window [column $table time] [column $table $name] [expr {$t - $span}] [expr {$t + $span}]] times values
-    fit::sample $times $values $t
+# points of a column from start to stop and one either side; read_run has
+# checked the whole table, so only the slice is checked again
+proc slice {table name start stop} {
+    set times [column $table time]
+    set first [expr {max(0, [fit::locate $times $start] - 1)}]
+    set last [expr {min([llength $times] - 1, [fit::locate $times $stop] + 1)}]
+    list [lrange $times $first $last] [lrange [column $table $name] $first $last]
+}
+
+proc window {table name start stop} {
+    fit::window {*}[slice $table $name $start $stop] $start $stop
+}
+
+proc value_at {table name t} {
+    fit::sample {*}[slice $table $name $t $t] $t
 }
 
 # a phase falling mid-swing near the clk edge of clock k
 proc falling {table name k} {
     global vdd
     set edge [clock_edge $k]
-    lassign [fit::window [column $table time] [column $table $name] [expr {$edge - 5e-9}] [expr {$edge + 30e-9}]] times values
+    lassign [slice $table $name [expr {$edge - 5e-9}] [expr {$edge + 30e-9}]] times values
     fit::crossing $times $values [expr {$vdd / 2.0}] fall [expr {$edge - 5e-9}]
 }
 
@@ -328,6 +360,42 @@ foreach held $droop_held {
 set droop_stop [expr {$k * $period}]
 write_deck droop [pwl $droop(p)] [pwl $droop(n)] "outp outn inps inns" $droop_stop
 
+# recovery run: differences d, p at centre + d/2 and n at centre - d/2; each
+# clock is {excursion held t_excursion t_held}, an empty entry keeping its value
+set recovery_clocks {}
+foreach group [list $held_before $excursions $excursions $held_after] {
+    foreach entry $group {
+        if {[llength $entry] == 4} {
+            lappend recovery_clocks $entry
+            continue
+        }
+        lassign $entry level count
+        lappend recovery_clocks [list "" $level "" $held_step]
+        for {set i 1} {$i < $count} {incr i} {
+            lappend recovery_clocks [list "" $level "" ""]
+        }
+    }
+}
+set first [lindex $recovery_clocks 0 1]
+set recovery(p) [list 0 [expr {$center + $first / 2.0}]]
+set recovery(n) [list 0 [expr {$center - $first / 2.0}]]
+set previous $first
+set k $warmup
+foreach entry $recovery_clocks {
+    lassign $entry excursion level at_excursion at_level
+    set base [expr {$k * $period + $track_start}]
+    foreach value [list $excursion $level] at [list $at_excursion $at_level] {
+        if {$at eq "" || $value == $previous} continue
+        set t [expr {$base + $at}]
+        lappend recovery(p) $t [expr {$center + $previous / 2.0}] [expr {$t + $edge}] [expr {$center + $value / 2.0}]
+        lappend recovery(n) $t [expr {$center - $previous / 2.0}] [expr {$t + $edge}] [expr {$center - $value / 2.0}]
+        set previous $value
+    }
+    incr k
+}
+set recovery_stop [expr {$k * $period + $track_start}]
+write_deck recovery [pwl $recovery(p)] [pwl $recovery(n)] "outp outn" $recovery_stop
+
 # records
 set record_stop [expr {($warmup + $points) * $period + $strobe - $period + 0.1e-6}]
 foreach name {fast slow} bin [list $fast_bin $slow_bin] {
@@ -336,7 +404,7 @@ foreach name {fast slow} bin [list $fast_bin $slow_bin] {
         "outp outn inps inns bot" $record_stop
 }
 
-run_decks {fast slow track stair droop}
+run_decks {fast slow recovery track stair droop}
 
 # sampling instant from every clock of the staircase
 set stair [read_run stair $stair_stop]
@@ -364,7 +432,7 @@ foreach deviation $levels {
     foreach side {p n} sign {1 -1} {
         set v [expr {$center + $sign * $deviation}]
         lassign $step_fit from to
-        lassign [fit::window $times [column $track_table out$side] [expr {$at + $step_edge + $from}] [expr {$at + $step_edge + $to}]] ts ys
+        lassign [window $track_table out$side [expr {$at + $step_edge + $from}] [expr {$at + $step_edge + $to}]] ts ys
         if {[catch {fit::exponential $ts $ys} result]} {
             fail "track: step at $v V on $side: $result"
         }
@@ -373,7 +441,7 @@ foreach deviation $levels {
         if {$moved < 0.1 * $step || $moved > 1.5 * $step} {
             fail "track: step at $v V on $side moved the hold node by $moved V, not about $step V"
         }
-        lassign [fit::window $times [column $track_table i(vin$side)] [expr {$at - 100e-9}] [expr {$at + 300e-9}]] ts is
+        lassign [window $track_table i(vin$side) [expr {$at - 100e-9}] [expr {$at + 300e-9}]] ts is
         if {[catch {fit::integral $ts $is $at [expr {$at + 200e-9}]} charge]} {
             fail "track: charge of the step at $v V on $side: $charge"
         }
@@ -434,7 +502,7 @@ set droop_rows {}
 foreach {k held input} $droop_cases {
     lassign $droop_window from to
     foreach side {p n} {
-        lassign [fit::window $times [column $droop_table out$side] [expr {$k * $period + $from}] [expr {$k * $period + $to}]] ts ys
+        lassign [window $droop_table out$side [expr {$k * $period + $from}] [expr {$k * $period + $to}]] ts ys
         if {[catch {fit::polynomial $ts $ys 1} line]} {
             fail "droop: clock $k on $side: $line"
         }
@@ -456,21 +524,127 @@ foreach row $droop_rows {
 }
 write_table droop.txt {side held_v input_v rate_v_per_s rate_fit_v_per_s} $rows
 
-# droop from the sampling instant to the strobe, which the model adds itself
-proc droop_to_strobe {held input} {
-    global leak center strobe clock_fall t_bot
-    expr {[fit::evaluate2 $leak $held $input $center] * ($strobe - $clock_fall - $t_bot)}
+# recovery of the comparator fixture's input devices, from the recovery run:
+# per side the difference of its own level less the other's and its own level
+# on a grid from its first step, because ngspice writes no point at zero
+proc grid_traces {table stop} {
+    global recovery_grid
+    set count [expr {int(floor(($stop - 1e-9) / $recovery_grid))}]
+    set times [column $table time]
+    foreach side {p n} {
+        if {[catch {fit::resample $times [column $table out$side] $recovery_grid $recovery_grid $count} level($side)]} {
+            fail "recovery grid of out$side: $level($side)"
+        }
+    }
+    set traces {}
+    foreach own {p n} other {n p} {
+        set differences {}
+        foreach a $level($own) b $level($other) {
+            lappend differences [expr {$a - $b}]
+        }
+        lappend traces [list $differences $level($own)]
+    }
+    return $traces
 }
 
-# pedestal: held at the strobe minus the input at the sampling instant
+proc grid_index {t} {
+    global recovery_grid
+    expr {int(round($t / $recovery_grid)) - 1}
+}
+
+set recovery_table [read_run recovery $recovery_stop]
+set recovery_traces [grid_traces $recovery_table $recovery_stop]
+set recovery_windows_read {}
+set recovery_rows {}
+for {set k $warmup} {$k < $warmup + [llength $recovery_clocks]} {incr k} {
+    foreach side {p n} trace {0 1} {
+        foreach window $recovery_windows {
+            lassign $window from to
+            set a [expr {$k * $period + $from}]
+            set b [expr {$k * $period + $to}]
+            set start [value_at $recovery_table out$side $a]
+            set drift [expr {[value_at $recovery_table out$side $b] - $start
+                - [fit::evaluate2 $leak $start $start $center] * ($b - $a)}]
+            lappend recovery_windows_read [list $trace [grid_index $a] [grid_index $b] $drift]
+            lappend recovery_rows [list $side $k $a $b $drift]
+        }
+    }
+}
+set start_time [clock milliseconds]
+if {[catch {fit::recovery $recovery_grid $recovery_traces $recovery_windows_read} recovery_fit]} {
+    fail "recovery fit: $recovery_fit"
+}
+puts [format "recovery fit %.1f s" [expr {([clock milliseconds] - $start_time) / 1000.0}]]
+puts [format "recovery tau_on %.4g s, tau_off %.4g s, center %.4f V, width %.4f V, coupling %.3f /V, gain %.4g V, rms %.3f uV" \
+    {*}[lmap key {tau_on tau_off center width coupling gain} {dict get $recovery_fit $key}] \
+    [expr {[dict get $recovery_fit rms] * 1e6}]]
+
+# ln u of the fitted recovery on a run's grid
+proc recovery_states {traces} {
+    global recovery_grid recovery_fit
+    set states {}
+    foreach trace $traces {
+        lassign $trace differences levels
+        lappend states [fit::recovery_run $differences $levels $recovery_grid [dict get $recovery_fit tau_on] \
+            [dict get $recovery_fit tau_off] [dict get $recovery_fit center] [dict get $recovery_fit width] \
+            [dict get $recovery_fit coupling]]
+    }
+    return $states
+}
+
+proc recovery_drift {states side from to} {
+    global recovery_fit
+    set trace [expr {$side eq "p" ? 0 : 1}]
+    set a [lindex $states $trace [grid_index $from]]
+    set b [lindex $states $trace [grid_index $to]]
+    if {$a eq "" || $b eq ""} {
+        fail "recovery state from $from to $to s lies outside its grid"
+    }
+    expr {[dict get $recovery_fit gain] * ($b - $a)}
+}
+
+set recovery_model [recovery_states $recovery_traces]
+set rows {}
+set squares 0.0
+foreach row $recovery_rows {
+    lassign $row side k a b drift
+    set modelled [recovery_drift $recovery_model $side $a $b]
+    set squares [expr {$squares + ($drift - $modelled) ** 2}]
+    lappend rows [list $side $k [fmt $a] [fmt $b] [fmt [expr {$drift * 1e6}]] [fmt [expr {$modelled * 1e6}]]]
+}
+write_table recovery.txt {side clock from_s to_s drift_uv model_uv} $rows
+
+# the step from the first held level to the second: drift over each hold that follows, p side
+set changed [expr {$warmup + [lindex $held_before 0 1]}]
+set measured {}
+set modelled {}
+for {set k $changed} {$k < $changed + 5} {incr k} {
+    set a [expr {$k * $period + [lindex $recovery_windows 0 0]}]
+    set b [expr {$k * $period + [lindex $recovery_windows end 1]}]
+    set drift [expr {[value_at $recovery_table outp $b] - [value_at $recovery_table outp $a]}]
+    lappend measured [format %.2f [expr {$drift / ($b - $a)}]]
+    lappend modelled [format %.2f [expr {[recovery_drift $recovery_model p $a $b] / ($b - $a)}]]
+}
+puts "recovery after the step from [lindex $held_before 0 0] to [lindex $held_before 1 0] V, holds 1 to 5, p side:\
+ transistors [join $measured {, }] uV/us, model [join $modelled {, }] uV/us"
+
+# leakage and recovery from the sampling instant to a strobe, which the model adds itself
+proc hold_drift {held input states side sample at} {
+    global leak center
+    expr {[fit::evaluate2 $leak $held $input $center] * ($at - $sample) + [recovery_drift $states $side $sample $at]}
+}
+
+# pedestal: held just after the hold edge less the input at the sampling instant
+set stair_states [recovery_states [grid_traces $stair $stair_stop]]
 set pedestal_points {}
 set k $warmup
 foreach deviation $sequence kind $kinds {
     set sample [bot_fall $stair $k]
     foreach side {p n} sign {1 -1} {
         set v [value_at $stair in${side}s $sample]
-        set held [value_at $stair out$side [expr {$k * $period + $strobe}]]
-        set pedestal [expr {$held - $v - [droop_to_strobe $held $v]}]
+        set at [expr {$k * $period + $hold_start}]
+        set held [value_at $stair out$side $at]
+        set pedestal [expr {$held - $v - [hold_drift $held $v $stair_states $side $sample $at]}]
         if {$kind ne "settle"} {
             lappend pedestal_points [list $side $v $kind $pedestal]
         }
@@ -478,38 +652,43 @@ foreach deviation $sequence kind $kinds {
     incr k
 }
 
-# transistor records, and the fast one once more strobed just after the hold
-# edge, before the fixture has moved the hold node
+# transistor records, mid-hold and just after the hold edge
 set tables(slow) [read_run slow $record_stop]
 set tables(fast) [read_run fast $record_stop]
-set tables(start) $tables(fast)
-set hold_start 2.13e-6
-foreach name {fast slow start} bin [list $fast_bin $slow_bin $fast_bin] at [list $strobe $strobe $hold_start] {
-    set table $tables($name)
+set records {fast_mid fast_start slow_mid slow_start}
+foreach name $records {
+    lassign [split $name _] speed when
+    set table $tables($speed)
+    set bin [set ${speed}_bin]
+    set at [expr {$when eq "mid" ? $strobe : $hold_start}]
     set held {}
     for {set k $warmup} {$k < $warmup + $points} {incr k} {
         set t [expr {$k * $period + $at}]
         lappend held [expr {[value_at $table outp $t] - [value_at $table outn $t]}]
     }
-    set record($name) $held
+    set record(transistor_$name) $held
     if {[catch {dft::analyze $held $points $bin} result]} {
-        fail "$name record: $result"
+        fail "transistor $name record: $result"
     }
-    set spectrum($name) $result
+    set spectrum(transistor_$name) $result
 }
 
 # pedestal from the slow record, with the lag that the model's own tracking adds taken out
+set slow_states [recovery_states [grid_traces $tables(slow) $record_stop]]
 for {set k $warmup} {$k < $warmup + $points} {incr k} {
     set sample [bot_fall $tables(slow) $k]
     foreach side {p n} sign {1 -1} {
         lassign [sine $slow_bin $points $sample $sign] v slope
         set tau [expr {($source_ohms + [fit::evaluate $ron $v $center]) * $c_hold}]
-        set held [value_at $tables(slow) out$side [expr {$k * $period + $strobe}]]
-        set pedestal [expr {$held - $v + $tau * $slope - [droop_to_strobe $held $v]}]
+        set at [expr {$k * $period + $hold_start}]
+        set held [value_at $tables(slow) out$side $at]
+        set pedestal [expr {$held - $v + $tau * $slope - [hold_drift $held $v $slow_states $side $sample $at]}]
         lappend pedestal_points [list $side $v moving $pedestal]
     }
 }
 
+set low [expr {$center - $amplitude}]
+set high [expr {$center + $amplitude}]
 set xs {}
 set ys {}
 foreach entry $pedestal_points {
@@ -519,11 +698,25 @@ foreach entry $pedestal_points {
         lappend ys $pedestal
     }
 }
-if {[catch {fit::polynomial $xs $ys $order $center} ped]} {
+if {[catch {fit::chebyshev $xs $ys $pedestal_order $low $high} ped]} {
     fail "pedestal fit: $ped"
 }
 
-# the dc staircase against the moving input, each fitted alone
+# the fit against the dc staircase, and the staircases against the slow sine
+set residuals {}
+foreach entry $pedestal_points {
+    lassign $entry side v kind pedestal
+    if {$kind eq "static"} {
+        lappend residuals [expr {($pedestal - [fit::evaluate_chebyshev $ped $v $low $high]) * 1e6}]
+    }
+}
+lassign [span $residuals] low_residual high_residual
+set squares 0.0
+foreach residual $residuals {
+    set squares [expr {$squares + $residual ** 2}]
+}
+puts [format "pedestal fit of order %d less the dc staircase: %.1f to %.1f uV, rms %.1f uV over %d points" \
+    $pedestal_order $low_residual $high_residual [expr {sqrt($squares / [llength $residuals])}] [llength $residuals]]
 foreach kind {static mirror moving} {
     set xs {}
     set ys {}
@@ -542,16 +735,22 @@ foreach kind {static mirror} {
     foreach a [curve $alone($kind)] b [curve $alone(moving)] {
         lappend differences [expr {($a - $b) * 1e6}]
     }
-    lassign [span $differences] low high
-    puts [format "pedestal from the %s staircase less the slow sine: %.1f to %.1f uV" $kind $low $high]
+    lassign [span $differences] low_difference high_difference
+    puts [format "pedestal from the %s staircase less the slow sine, quartics of each: %.1f to %.1f uV" \
+        $kind $low_difference $high_difference]
 }
 set rows {}
 foreach entry $pedestal_points {
     lassign $entry side v kind pedestal
-    lappend rows [list $side [fmt $v] $kind [fmt [expr {$pedestal * 1e6}]] [fmt [expr {[fit::evaluate $ped $v $center] * 1e6}]]]
+    lappend rows [list $side [fmt $v] $kind [fmt [expr {$pedestal * 1e6}]] \
+        [fmt [expr {[fit::evaluate_chebyshev $ped $v $low $high] * 1e6}]]]
 }
 write_table pedestal.txt {side v_v history pedestal_uv pedestal_fit_uv} $rows
-lassign [span [curve $ped]] ped_min ped_max
+set values {}
+for {set i 0} {$i <= 80} {incr i} {
+    lappend values [fit::evaluate_chebyshev $ped [expr {$low + ($high - $low) * $i / 80.0}] $low $high]
+}
+lassign [span $values] ped_min ped_max
 
 # parameter file of the model
 set parameters [file join $directory model.params]
@@ -560,17 +759,23 @@ puts $channel "# generated by benches/model.tcl at $corner ([setting SIGNOFF_PRO
 puts $channel "corner_vdd [fmt $vdd]"
 puts $channel "temp_k [fmt [expr {$temp + 273.15}]]"
 puts $channel "v_center [fmt $center]"
+puts $channel "v_half [fmt $amplitude]"
 puts $channel "r_source [fmt $source_ohms]"
 puts $channel "c_hold [fmt $c_hold]"
 puts $channel "t_bot [fmt $t_bot]"
 foreach coefficient $ron index {0 1 2 3 4} {
     puts $channel "ron_$index [fmt $coefficient]"
 }
-foreach coefficient $ped index {0 1 2 3 4} {
+set index 0
+foreach coefficient $ped {
     puts $channel "ped_$index [fmt $coefficient]"
+    incr index
 }
 foreach coefficient $leak name {00 10 01 20 11 02} {
     puts $channel "leak_$name [fmt $coefficient]"
+}
+foreach key {tau_on tau_off center width coupling gain} {
+    puts $channel "rec_$key [fmt [dict get $recovery_fit $key]]"
 }
 close $channel
 
@@ -579,12 +784,13 @@ set program [file join $directory model.vvp]
 if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
 }
-proc model_record {name length bin noise} {
+proc model_record {name length bin noise at} {
     global program parameters seed
     set path [file join [pwd] $name.record]
     file delete -force $path $name.txt
     if {[catch {
-        exec vvp -n $program +params=$parameters +out=$path +points=$length +bin=$bin +noise=$noise +seed=$seed 2>@1
+        exec vvp -n $program +params=$parameters +out=$path +points=$length +bin=$bin +noise=$noise +seed=$seed \
+            +strobe=$at 2>@1
     } message]} {
         fail "$name: the model record failed: $message"
     }
@@ -604,48 +810,54 @@ proc model_record {name length bin noise} {
     return $samples
 }
 set start [clock milliseconds]
-set model_fast [model_record model_128 $points $fast_bin 0]
-set model_long [model_record model_4096 $long_points $long_bin 1]
+foreach name $records {
+    lassign [split $name _] speed when
+    set bin [set ${speed}_bin]
+    set record(model_$name) [model_record model_$name $points $bin 0 [expr {$when eq "mid" ? $strobe : $hold_start}]]
+    if {[catch {dft::analyze $record(model_$name) $points $bin} result]} {
+        fail "model $name record: $result"
+    }
+    set spectrum(model_$name) $result
+}
+set record(model_long) [model_record model_4096 $long_points $long_bin 1 $strobe]
+if {[catch {dft::analyze $record(model_long) $long_points $long_bin} result]} {
+    fail "model_4096: $result"
+}
+set spectrum(model_long) $result
 puts [format "model records %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 
-foreach name {model_fast model_long} length [list $points $long_points] bin [list $fast_bin $long_bin] {
-    if {[catch {dft::analyze [set $name] $length $bin} result]} {
-        fail "$name: $result"
+foreach source {transistor model} {
+    set rows {}
+    set k $warmup
+    foreach value $record(${source}_fast_mid) {
+        lappend rows [list $k [fmt $value]]
+        incr k
     }
-    set spectrum($name) $result
+    write_table ${source}_128.txt {clock held_v} $rows
 }
 
-set rows {}
-set k $warmup
-foreach value $record(fast) {
-    lappend rows [list $k [fmt $value]]
-    incr k
-}
-write_table transistor_128.txt {clock held_v} $rows
-
-# spurs of both transistor records, the worst five each
-foreach name {fast slow} bin [list $fast_bin $slow_bin] {
-    set spurs {}
-    set b 1
-    foreach level [dft::relative $record($name) $points $bin] {
-        if {$b != $bin} {
-            lappend spurs [list $b $level]
+# spurs of every 128-point record, the worst five each
+foreach name $records {
+    set bin [set [lindex [split $name _] 0]_bin]
+    foreach source {transistor model} {
+        set spurs {}
+        set b 1
+        foreach level [dft::relative $record(${source}_$name) $points $bin] {
+            if {$b != $bin} {
+                lappend spurs [list $b $level]
+            }
+            incr b
         }
-        incr b
+        set listed {}
+        foreach spur [lrange [lsort -real -decreasing -index 1 $spurs] 0 4] {
+            lappend listed [format "bin %d %.1f" {*}$spur]
+        }
+        puts [format "%-10s %-10s sfdr %6.2f dBc, sndr %6.2f dB, spurs in dBc: %s" $source $name \
+            [dict get $spectrum(${source}_$name) sfdr_dbc] [dict get $spectrum(${source}_$name) sndr_db] [join $listed {, }]]
     }
-    set listed {}
-    foreach spur [lrange [lsort -real -decreasing -index 1 $spurs] 0 4] {
-        lappend listed [format "bin %d %.1f dBc" {*}$spur]
-    }
-    puts "transistor record at $bin/$points fs: [join $listed {, }]"
 }
-
-foreach {name result} [list transistor_fast $spectrum(fast) transistor_slow $spectrum(slow) \
-        transistor_start $spectrum(start) \
-        model_128 $spectrum(model_fast) model_4096 $spectrum(model_long)] {
-    puts [format "%-16s sfdr %.2f dBc in bin %d, sndr %.2f dB" $name [dict get $result sfdr_dbc] \
-        [dict get $result spur_bin] [dict get $result sndr_db]]
-}
+puts [format "model_4096 sfdr %.2f dBc in bin %d, sndr %.2f dB" [dict get $spectrum(model_long) sfdr_dbc] \
+    [dict get $spectrum(model_long) spur_bin] [dict get $spectrum(model_long) sndr_db]]
 
 set leak_values {}
 foreach h {0.2 1.0} {
@@ -655,13 +867,17 @@ foreach h {0.2 1.0} {
 }
 lassign [span $leak_values] leak_min leak_max
 
-set model_sfdr [dict get $spectrum(model_fast) sfdr_dbc]
-set transistor_sfdr [dict get $spectrum(fast) sfdr_dbc]
+set model_sfdr [dict get $spectrum(model_fast_mid) sfdr_dbc]
+set transistor_sfdr [dict get $spectrum(transistor_fast_mid) sfdr_dbc]
 puts [format "sfdr_model_dbc = %.3f" $model_sfdr]
 puts [format "sfdr_transistor_dbc = %.3f" $transistor_sfdr]
-puts [format "sfdr_slow_transistor_dbc = %.3f" [dict get $spectrum(slow) sfdr_dbc]]
-puts [format "sfdr_hold_start_transistor_dbc = %.3f" [dict get $spectrum(start) sfdr_dbc]]
+puts [format "sfdr_slow_transistor_dbc = %.3f" [dict get $spectrum(transistor_slow_mid) sfdr_dbc]]
+puts [format "sfdr_hold_start_transistor_dbc = %.3f" [dict get $spectrum(transistor_fast_start) sfdr_dbc]]
 puts [format "sfdr_delta_db = %.3f" [expr {abs($model_sfdr - $transistor_sfdr)}]]
+puts [format "sfdr_delta_slow_db = %.3f" [expr {abs([dict get $spectrum(model_slow_mid) sfdr_dbc] \
+    - [dict get $spectrum(transistor_slow_mid) sfdr_dbc])}]]
+puts [format "sfdr_delta_hold_start_db = %.3f" [expr {abs([dict get $spectrum(model_fast_start) sfdr_dbc] \
+    - [dict get $spectrum(transistor_fast_start) sfdr_dbc])}]]
 puts [format "sndr_db = %.3f" [dict get $spectrum(model_long) sndr_db]]
 puts [format "c_hold_pf = %.4f" [expr {$c_hold * 1e12}]]
 puts [format "t_bot_ns = %.4f" [expr {$t_bot * 1e9}]]
@@ -672,3 +888,7 @@ puts [format "pedestal_min_uv = %.1f" [expr {$ped_min * 1e6}]]
 puts [format "pedestal_max_uv = %.1f" [expr {$ped_max * 1e6}]]
 puts [format "pedestal_span_uv = %.1f" [expr {($ped_max - $ped_min) * 1e6}]]
 puts [format "leak_span_uv_per_us = %.4f" [expr {($leak_max - $leak_min)}]]
+puts [format "recovery_tau_on_ns = %.3f" [expr {[dict get $recovery_fit tau_on] * 1e9}]]
+puts [format "recovery_tau_off_us = %.3f" [expr {[dict get $recovery_fit tau_off] * 1e6}]]
+puts [format "recovery_gain_uv = %.3f" [expr {[dict get $recovery_fit gain] * 1e6}]]
+puts [format "recovery_rms_uv = %.3f" [expr {[dict get $recovery_fit rms] * 1e6}]]

@@ -621,12 +621,14 @@ set modelled {}
 for {set k $changed} {$k < $changed + 5} {incr k} {
     set a [expr {$k * $period + [lindex $recovery_windows 0 0]}]
     set b [expr {$k * $period + [lindex $recovery_windows end 1]}]
-    set drift [expr {[value_at $recovery_table outp $b] - [value_at $recovery_table outp $a]}]
+    set start [value_at $recovery_table outp $a]
+    set drift [expr {[value_at $recovery_table outp $b] - $start}]
+    set leakage [expr {[fit::evaluate2 $leak $start $start $center] * ($b - $a)}]
     lappend measured [format %.2f [expr {$drift / ($b - $a)}]]
-    lappend modelled [format %.2f [expr {[recovery_drift $recovery_model p $a $b] / ($b - $a)}]]
+    lappend modelled [format %.2f [expr {($leakage + [recovery_drift $recovery_model p $a $b]) / ($b - $a)}]]
 }
-puts "recovery after the step from [lindex $held_before 0 0] to [lindex $held_before 1 0] V, holds 1 to 5, p side:\
- transistors [join $measured {, }] uV/us, model [join $modelled {, }] uV/us"
+puts "drift after the step from [lindex $held_before 0 0] to [lindex $held_before 1 0] V, holds 1 to 5, p side:\
+ transistors [join $measured {, }] uV/us, model with leakage [join $modelled {, }] uV/us"
 
 # leakage and recovery from the sampling instant to a strobe, which the model adds itself
 proc hold_drift {held input states side sample at} {

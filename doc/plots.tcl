@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl dft.tcl]
+source [file join $root tcl fit.tcl]
 
 set work [file join $root build plots]
 set images [file join $root doc]
@@ -83,6 +84,20 @@ proc read_parameters {path} {
         dict set parameters {*}$line
     }
     return $parameters
+}
+
+# pedestal as the model evaluates it, a Chebyshev series over v_center +- v_half
+proc pedestal {parameters v} {
+    set coefficients {}
+    for {set k 0} {[dict exists $parameters ped_$k]} {incr k} {
+        lappend coefficients [dict get $parameters ped_$k]
+    }
+    if {[llength $coefficients] == 0} {
+        error "no pedestal coefficients in the parameter file"
+    }
+    set center [dict get $parameters v_center]
+    set half [dict get $parameters v_half]
+    fit::evaluate_chebyshev $coefficients $v [expr {$center - $half}] [expr {$center + $half}]
 }
 
 proc polynomial {parameters prefix x} {
@@ -217,7 +232,7 @@ for {set i 0} {$i <= 80} {incr i} {
     set v [expr {0.2 + 0.01*$i}]
     set x [expr {$v - [dict get $parameters v_center]}]
     lappend fitted [format "%.3f %.3f %.3f" $v [polynomial $parameters ron $x] \
-        [expr {1e6*[polynomial $parameters ped $x]}]]
+        [expr {1e6*[pedestal $parameters $v]}]]
 }
 write_lines [file join $work fitted.dat] $fitted
 

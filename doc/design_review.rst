@@ -140,12 +140,12 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The clkgen bench loaded trk with 12 fF and bot with 26 fF, while the drawn core presents about 48 fF and 32 fF. With that load the slowest edge at slow read 1.09 ns against the 1 ns row.
      - Serious
      - The clkgen bench loads its phases with the core, instantiated at deck level so that signoff substitutes the extracted core, and clkgen's drivers are sized for that load.
-     - @R21@
+     - clkgen rows at every corner (benches/clkgen.sp, which now instantiates clkgen and the core with the top level's wire loads and the comparator fixture) and at the crossings (runs/crossings.txt). The extracted core puts 36.5 fF of wiring on trk but only 2.4 fF on bot, so the 1.09 ns read with a fixed 32 fF on bot did not arise. Every edge met its row without resizing, and clkgen's drivers were left as they were.
    * - R22
      - No planted slip reached the stress row. The no_protection patch holds the gate at vdd through the clamp on mid, so stress moves by under 1 mV.
      - Serious
      - xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together is the stress fault. The gate then rises within a nanosecond and the main switch sees about VDD + 0.8 V gate to drain after a full-scale step.
-     - @R22@
+     - The fault entry short_input in signoff/thrumboot.toml (tests/faults/short_input.patch). On the extracted core it reaches the stress row at slow only (133 mV over vdd against 36.1 mV at tt and 29.7 mV at fast), because the extracted gate and lower-plate wiring slow the gate rise (doc/failures.rst).
    * - R23
      - SIGNOFF PASS cannot be reached while the no_protection entry aimed at stress stands as a listed miss, so a plan that waits for PASS never moves on.
      - Serious
@@ -165,12 +165,12 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The stress margin at slow is trk_n dipping through its coupling to trk at the sampling edge, and a faster trk fall for the real load adds an estimated 3 to 10 mV against 5.7 mV of margin.
      - Minor
      - Only the edge that misses its row is sped up, and the stress bench is rerun at slow and at ss, 1.08 V, 85 C.
-     - @R26@
+     - stress bench at every corner and at the crossings (runs/crossings.txt), including ss, 1.08 V, 85 C. Since clkgen was not resized, the trk edge did not change. The breakpoints through the clock edges did move the stress figures up by 1 to 3 mV, because the earlier ones were under-resolved (doc/failures.rst).
    * - R27
      - A memory term keyed to the previous sample cannot carry the comparator fixture's recovery, which drifts 13.8, 6.4, 4.3, 3.4 and 2.8 uV/us over the five holds after one level change.
      - Minor
      - The recovery is a state of the model that persists across samples, with two time constants in seconds fitted on the step run, and the model is held to 3 dB at slow and fast as well.
-     - @R27@
+     - The model bench at every corner, with the project's row model_agreement_extremes at slow and fast beside the locked row at tt. The recovery state, its fit and the record with each term left out are in runs/model_sfdr_sources.txt. Only one of the two time constants is resolved by the fit (doc/failures.rst). The check at 1 MS/s and across a rate change comes with the 1 MS/s mode.
    * - R28
      - Integrator figures recorded before the redraw of clkgen and the 1 MS/s mode go stale, and nothing compares committed model parameter files with what the model bench writes.
      - Minor
@@ -180,10 +180,10 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - Figures disagreed between documents (stress at tt, the stalled crossings, Ron at slow), the convergence run predated the drawn core, ``make sim`` failed on a fresh clone because it did not build the layout, and the layout image carried a machine path.
      - Minor
      - One current figure per quantity with history in the past tense, the convergence run repeated on the extracted core, ``make sim`` builds the layout first, and the render names the layout by its repository-relative path.
-     - @R29@
+     - README, doc/datasheet.rst, doc/failures.rst and signoff/pending read at each landing, runs/converge.txt, ``make sim`` from a fresh clone, doc/core_layout.png.
    * - R30
      - The two 'tool:' rows rested on an incomplete diagnosis. The stall is a diverged Newton step across a whole clk edge, after which the PSP gate current is NaN and every retry starts from it, and it repeats bit for bit under a changed wire capacitor.
      - Serious
      - Breakpoints through every clk and en edge of every transient, from an isolated source.
-     - @R30@
+     - runs/stalls.txt (``make stalls``): the clkgen bench over mismatch at slow and the 90 offset runs on the extracted core, with and without the points, and how far the figures move. The offset and startup rows run through at every corner and left signoff/pending. The points were moved to begin 1 ns before each edge after the sfdr crossing at ff, 1.08 V, 85 C stopped at the start of a clk edge (doc/failures.rst).
 

@@ -108,6 +108,12 @@ Parallel simulations reported their end late
 Model input held between updates
    A real-valued input holds its value between updates, so with the record driver stepping the sine every 5 ns the model's tracked value lagged by up to 0.75 mV. The model now treats its inputs as piecewise linear between changes up to 10 ns apart, and the driver steps every 0.25 ns around each sampling instant.
 
+Model at slow
+   The model agreed with the transistors at tt and fast (2.6 and 2.7 dB) but not at slow, where it read 104.1 dBc against 89.7 dBc (14.5 dB, model bench). Two terms were missing. The transistors' static spurs at slow are the fifth and seventh harmonics, which a pedestal polynomial of order 4 cannot carry, and the comparator fixture's recovery during hold, which no table of the sampled level can carry, lowers the 61/128 fs record there by about 6 dB. The pedestal is now a Chebyshev series of order 11 over the input range, whose k-th term gives the k-th harmonic alone on a full-scale sine, so it adds no spur of its own. Fitted on runs without time points at the clock edges, the slow sine left 6.5 uV rms at slow that no order removed; with the points the residual fell to 0.5 uV.
+
+Recovery of the comparator fixture in the model
+   Four forms of the fixture's recovery failed before the present one. A linear state with two time constants, driven by a table of the held difference, left 10 of 24 uV rms even when fitted on the 61/128 fs record itself, and fitted on the staircase and droop runs it predicted the slow record worse than no term at all, because the turn-off is fast while the recovery is a slow creep. An asymmetric pair of exponentials with an instant reset left 18 of 24 uV rms. A state of the logarithm of the time since turn-off, fitted on steps made in hold, fitted those steps within 0.34 uV but predicted 93.5 against 89.7 dBc at slow, and steps at seven times inside track still gave 93.6 dBc, because in a record the gate keeps moving after the turn-off and drags the floating drain with it. The model now moves that state with every change of the side's own level (the coupling term), and it is fitted on a run with excursions inside track. It agrees within 0.84, 0.72 and 0.25 dB at tt, slow and fast (runs/model_sfdr_sources.txt). Of the state's two time constants only the off one is resolved: the on one sits at the fit's lower bound of 20 ns at every corner, below which it trades with the centre of the turn-off, and at tt the model's drift from the third hold after a step on is about 1 uV/us short of the transistors'.
+
 Faults
 ------
 

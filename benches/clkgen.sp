@@ -16,8 +16,11 @@ cw_outn outn 0 3f
 cw_clk clk 0 3f
 cw_en en 0 3f
 
-vdd vdd 0 {vdd}
-vddcore vddcore 0 {vdd}
+* both supplies ramp from zero, so the all-zero start of the uic run is
+* consistent; an operating point with the floating hold nodes failed for some
+* mismatch draws at slow
+vdd vdd 0 pwl(0 0 10n {vdd})
+vddcore vddcore 0 pwl(0 0 10n {vdd})
 vclk clks 0 pulse(0 {vdd} 1u 2n 2n 1.998u 4u)
 
 * en off for the first period, then on while clk is low, then edges
@@ -29,11 +32,9 @@ ven ens 0 pwl(0 0 4u 0 4.002u {vdd}
 + 27.0005u {vdd} 27.0025u 0 28.9995u 0 29.0015u {vdd}
 + 31u {vdd} 31.002u 0 34.9995u 0 35.0015u {vdd})
 
-* full scale, the hold nodes at the input, because they float in dc
+* full scale
 vinp inps 0 1.0
 vinn inns 0 0.2
-.ic v(outp)=1.0 v(outn)=0.2
-.nodeset v(trk)=0 v(trkb)={vdd} v(bot)={vdd}
 
 .include benches/harness.spice
 
@@ -54,11 +55,12 @@ xen_points11 edge_points delay=34.9995u period=1
 
 .control
 save v(vdd) v(trk) v(trkb) v(bot) vdd#branch
-tran 20n 41u
+tran 20n 41u uic
 
-let half = v(vdd)[0]/2
-let low = 0.1*v(vdd)[0]
-let high = 0.9*v(vdd)[0]
+let level = vecmax(v(vdd))
+let half = level/2
+let low = 0.1*level
+let high = 0.9*level
 let failed = 0
 
 * mid-swing crossings at the track edge (13 us) and the sampling edge (15 us),
@@ -131,8 +133,9 @@ if unguarded[0] > 0 | vecmax(entry) > 0 | vecmax(overlap) > 0
 end
 
 * en low must hold the outputs still while clk toggles
-let idle = time lt 4u
-let away = 2*v(vdd)[0]*(1 - idle)
+* from 0.5 us, once the supply ramp has settled
+let idle = (time gt 0.5u) and (time lt 4u)
+let away = 2*level*(1 - idle)
 let quiet = (vecmax(idle*v(trk)) lt low) and (vecmin(v(trkb) + away) gt high)
 let quiet = quiet and (vecmin(v(bot) + away) gt high)
 

@@ -6,7 +6,7 @@
 
 * main switch
 * 1.5 um is the widest that keeps its overlap under 1 fF for the feedthrough
-* budget, and gives 0.6 to 0.86 kohm at tt and at most 1.3 kohm at slow
+* budget, and gives 0.60 to 0.85 kohm at tt and at most 1.33 kohm at slow
 xmain in gate out vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * bootstrap capacitor

@@ -27,17 +27,8 @@ set trouble {
     {(?i)simulation\(s\) aborted}
 }
 
-proc fail {message} {
-    puts stderr "crossings: $message"
-    exit 1
-}
-
-proc git {args} {
-    if {[catch {exec git {*}$args} output]} {
-        fail "git $args: $output"
-    }
-    return $output
-}
+set bench crossings
+source [file join $root benches script.tcl]
 
 # the configuration: the project's own with the crossings as extra corners
 file mkdir $folder

@@ -1,8 +1,4 @@
-proc fail {message} {
-    global bench
-    puts stderr "$bench: $message"
-    exit 1
-}
+source [file join [file dirname [file normalize [info script]]] script.tcl]
 
 proc setting {name} {
     global env

@@ -29,17 +29,8 @@ foreach {bench figure source} $typical {
     lappend typical_benches $bench
 }
 
-proc fail {message} {
-    puts stderr "stalls: $message"
-    exit 1
-}
-
-proc git {args} {
-    if {[catch {exec git {*}$args} output]} {
-        fail "git $args: $output"
-    }
-    return $output
-}
+set bench stalls
+source [file join $root benches script.tcl]
 
 set commit [git rev-parse --short HEAD]
 set full_commit [git rev-parse HEAD]

@@ -20,13 +20,7 @@ proc dft::check_record {samples length fundamental} {
     if {$count != $length} {
         error "record holds $count samples, expected exactly $length"
     }
-    set index 0
-    foreach value $samples {
-        if {![number::is_decimal $value]} {
-            error "sample $index is not a finite number: \"$value\""
-        }
-        incr index
-    }
+    number::check_all sample $samples
 }
 
 proc dft::gcd {a b} {

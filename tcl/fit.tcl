@@ -7,13 +7,7 @@ namespace eval fit {
 }
 
 proc fit::check_numbers {name values} {
-    set index 0
-    foreach value $values {
-        if {![number::is_decimal $value]} {
-            error "$name $index is not a finite number: \"$value\""
-        }
-        incr index
-    }
+    number::check_all $name $values
 }
 
 proc fit::check_points {minimum args} {

@@ -1,5 +1,5 @@
 namespace eval number {
-    namespace export is_decimal
+    namespace export is_decimal check_all
 }
 
 # plain decimal only, because Tcl reads 010 as octal, 0x10 as hex and 1e999 as Inf
@@ -8,4 +8,15 @@ proc number::is_decimal {value} {
         return 0
     }
     expr {abs(double($value)) < Inf}
+}
+
+# every value of a list a plain decimal, the error naming the first that is not
+proc number::check_all {name values} {
+    set index 0
+    foreach value $values {
+        if {![is_decimal $value]} {
+            error "$name $index is not a finite number: \"$value\""
+        }
+        incr index
+    }
 }

@@ -137,9 +137,8 @@ proc stalls::largest_move {before after} {
     return $worst
 }
 
-# the edge_points subcircuit with its pwl source made a constant, so that
-# every instance adds no time point
-proc stalls::disable_points {text} {
+# lines of a netlist, and the first and last line of its edge_points subcircuit
+proc stalls::edge_points_lines {text} {
     set lines [split $text \n]
     set first [lsearch -regexp $lines {(?i)^\s*\.subckt\s+edge_points(\s|$)}]
     if {$first < 0} {
@@ -149,6 +148,13 @@ proc stalls::disable_points {text} {
     if {$last < 0} {
         error "the edge_points subcircuit has no .ends"
     }
+    list $lines $first $last
+}
+
+# the edge_points subcircuit with its pwl source made a constant, so that
+# every instance adds no time point
+proc stalls::disable_points {text} {
+    lassign [edge_points_lines $text] lines first last
     set body [join [lrange $lines $first $last] \n]
     set count [regsub -all -nocase {\mpwl\s*\([^)]*\)} $body 0 body]
     if {$count != 1} {
@@ -163,15 +169,7 @@ proc stalls::denser_points {text factor} {
     if {![string is integer -strict $factor] || $factor < 1} {
         error "factor $factor is not a whole number of 1 or more"
     }
-    set lines [split $text \n]
-    set first [lsearch -regexp $lines {(?i)^\s*\.subckt\s+edge_points(\s|$)}]
-    if {$first < 0} {
-        error "no edge_points subcircuit"
-    }
-    set last [lsearch -start $first -regexp $lines {(?i)^\s*\.ends}]
-    if {$last < 0} {
-        error "the edge_points subcircuit has no .ends"
-    }
+    lassign [edge_points_lines $text] lines first last
     set body [join [lrange $lines $first $last] \n]
     if {[regexp -all -nocase {\mpwl\s*\(} $body] != 1} {
         error "edge_points must hold exactly one pwl source"

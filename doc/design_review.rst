@@ -93,7 +93,7 @@ The landed first cut was then read as netlists and waveforms and run outside its
      - A patch to the bootswitch schematic alone never reaches the extracted core that every row simulates.
      - Serious
      - The protection-device fault patches the layout script and the schematic together and rebuilds the layout.
-     - The fault entries no_protection and no_protection_function in signoff/thrumboot.toml, with build = "make layout". LVS matches on the patched core. The stress row does not catch the slip in this design, because the clamp on mid then holds the gate at vdd and nothing is boosted (doc/failures.rst), so that entry is a listed miss in signoff/pending. The function row catches it (110.6 LSB at tt).
+     - The fault entries no_protection and no_protection_function in signoff/thrumboot.toml, with build = "make layout". LVS matches on the patched core. The stress row does not catch the slip in this design, because the clamp on mid then holds the gate at vdd and nothing is boosted (doc/failures.rst), so that entry is a listed miss in signoff/pending. The function row catches it (110.5 LSB at tt).
    * - R15
      - Bottom-plate timing from the late phase fails no specification row, and signoff runs only benches that some row uses.
      - Serious
@@ -145,7 +145,7 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - No planted slip reached the stress row. The no_protection patch holds the gate at vdd through the clamp on mid, so stress moves by under 1 mV.
      - Serious
      - xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together is the stress fault. The gate then rises within a nanosecond and the main switch sees about VDD + 0.8 V gate to drain after a full-scale step.
-     - The fault entry short_input in signoff/thrumboot.toml (tests/faults/short_input.patch). On the extracted core it reaches the stress row at slow only (133 mV over vdd against 36.1 mV at tt and 29.7 mV at fast), because the extracted gate and lower-plate wiring slow the gate rise (doc/failures.rst).
+     - The fault entry short_input in signoff/thrumboot.toml (tests/faults/short_input.patch). On the extracted core it reaches the stress row at slow only (133.0 mV over vdd against 38.6 mV at tt and 29.5 mV at fast), because the extracted gate and lower-plate wiring slow the gate rise (doc/failures.rst).
    * - R23
      - SIGNOFF PASS cannot be reached while the no_protection entry aimed at stress stands as a listed miss, so a plan that waits for PASS never moves on.
      - Serious

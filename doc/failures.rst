@@ -76,13 +76,13 @@ Column beside the input gate
    Moving devices between the rows twice put the input device's gate column beside a long column from the upper row (first xcharge's vdd, then xboost's boost_gate), each adding about 1 fF to the gate. xinput now sits under the main switch's gate, so that their gate columns meet.
 
 Power at the fast corner
-   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. The design as built reads 0.093 uW at slow, 0.130 uW at tt and 0.246 uW at fast (power bench, extracted core with the 14 um C_B, 2026-12-25), so the target is missed at fast and stands in signoff/pending.
+   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. The design as built reads 0.094 uW at slow, 0.131 uW at tt and 0.247 uW at fast (power bench, extracted core), so the target is missed at fast and stands in signoff/pending.
 
 Benches
 -------
 
 Transient stalls at clock edges
-   About one transient in thirty to fifty stopped with "timestep too small" 0.3 to 3 ns after a clk or en edge, at every corner and on the schematic as well as the extracted core. On the drawn core one offset run at slow, the startup run at tt and the sfdr crossing with ss devices and bcs passives stopped, and the offset and startup rows stood in signoff/pending as tool rows. The stall is not a property of the circuit. After a long step, the first step through a clk edge spans the whole edge and Newton diverges. In the startup run at tt the iterates swung between 2 and 21 V for 23 iterations before reaching 1e13 V, the PSP gate current then overflowed and the junction currents turned NaN. ngspice evaluates OSDI devices at the last Newton iterate, so every retry down to 2.5e-20 s started from that NaN and the run stopped. The runs are deterministic, and that stall repeated bit for bit with a wire capacitor changed by 0.1 % and by 10 %. The gate-channel current of the model is where the NaN first appears (the kit's Verilog-A source rebuilt with OpenVAF ran through once Igc0 in PSP103_module.include was zero), but the cause is the diverged step. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol, or a 2 ns maximum step cured it. Every transient deck now has time points through each of its clk and en edges from an isolated source (benches/edges.spice), every 0.2 ns for 4 ns and every 0.5 ns to 12 ns after the edge, so the step stays short through the edge and through clkgen's transitions that follow it. The first version of these points began on the edge itself, and the sfdr crossing at ff, 1.08 V, 85 C still stopped at 484.1 us, the start of a clk edge, because a long step landed on that first point. Two more points in the nanosecond before each edge cured it (90.15 dBc), as did a 10 ns maximum step at a much higher cost (90.06 dBc). runs/stalls.txt (``make stalls``) records the stall counts with and without the points and how far the figures move. With the points, the stress figure rose from 35.9 to 38.5 mV at tt and from 44.3 to 45.7 mV at slow, because trk falls about 0.05 ns later at the sampling edge and trk_n_low dips deeper. A run of the power-up case at tt with reltol 1e-5 read 38.8 mV both with and without the points, so the earlier figure was under-resolved.
+   About one transient in thirty to fifty stopped with "timestep too small" 0.3 to 3 ns after a clk or en edge, at every corner and on the schematic as well as the extracted core. On the drawn core one offset run at slow, the startup run at tt and the sfdr crossing with ss devices and bcs passives stopped, and the offset and startup rows stood in signoff/pending as tool rows. The stall is not a property of the circuit. After a long step, the first step through a clk edge spans the whole edge and Newton diverges. In the startup run at tt the iterates swung between 2 and 21 V for 23 iterations before reaching 1e13 V, the PSP gate current then overflowed and the junction currents turned NaN. ngspice evaluates OSDI devices at the last Newton iterate, so every retry down to 2.5e-20 s started from that NaN and the run stopped. The runs are deterministic, and that stall repeated bit for bit with a wire capacitor changed by 0.1 % and by 10 %. The gate-channel current of the model is where the NaN first appears (the kit's Verilog-A source rebuilt with OpenVAF ran through once Igc0 in PSP103_module.include was zero), but the cause is the diverged step. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol, or a 2 ns maximum step cured it. Every transient deck now has time points through each of its clk and en edges from an isolated source (benches/edges.spice), every 0.2 ns for 4 ns and every 0.5 ns to 12 ns after the edge, so the step stays short through the edge and through clkgen's transitions that follow it. The first version of these points began on the edge itself, and the sfdr crossing at ff, 1.08 V, 85 C still stopped at 484.1 us, the start of a clk edge, because a long step landed on that first point. Two more points in the nanosecond before each edge cured it (90.15 dBc), as did a 10 ns maximum step at a much higher cost (90.06 dBc). runs/stalls.txt (``make stalls``) records the stall counts with and without the points and how far the figures move. With the points, the stress figure rose from 35.9 to 38.5 mV at tt, from 44.3 to 44.9 mV at slow and from 29.2 to 30.0 mV at fast, because trk falls about 0.05 ns later at the sampling edge and trk_n_low dips deeper. A run of the power-up case at tt with reltol 1e-5 read 38.8 mV both with and without the points, so the earlier figure was under-resolved.
 
 clkgen bench operating point under the core's load
    With the core instantiated as its load, the clkgen bench started from an operating point with the hold nodes set by .ic and the phases as guesses. In 360 mismatch runs at slow three found no operating point (gmin and source stepping failed, then the transient operating point), because the core's hold and bootstrap nodes float in DC. The bench now starts from zero with both supplies ramped in 10 ns, as the other transient benches do, reads its thresholds from the settled supply, and checks the idle outputs from 0.5 us. The three draws then run through, and the nominal figures at tt, slow and fast are unchanged.
@@ -121,8 +121,8 @@ Faults
 ------
 
 Protection-device fault not caught by the stress row
-   The planned fault removes xprotect from the schematic and the layout script and joins its drain (the switch gate) to its source (mid). In this design mid carries the clamp xclamp, which holds it at vdd in track, so the merged node holds the gate at vdd, the gate is never boosted and no device goes past the rails. The stress bench reads 45.1, 36.9 and 29.6 mV at slow, tt and fast with the slip, against 44.3, 35.9 and 29.2 mV without it (extracted core built from the patched script). The slip does break the switch, and the function bench reads 110.6 LSB of held error at tt, so a second fault entry aims the same patch at the function row and catches it. The stress entry stays in as a listed miss in signoff/pending. Removing xclamp so that the slip would overstress a device would weaken the design, so the clamp stays.
+   The planned fault removes xprotect from the schematic and the layout script and joins its drain (the switch gate) to its source (mid). In this design mid carries the clamp xclamp, which holds it at vdd in track, so the merged node holds the gate at vdd, the gate is never boosted and no device goes past the rails. The stress bench reads 46.3, 38.9 and 30.4 mV at slow, tt and fast with the slip, against 44.9, 38.5 and 30.0 mV without it (extracted core built from the patched script). The slip does break the switch, and the function bench reads 110.5 LSB of held error at tt, so a second fault entry aims the same patch at the function row and catches it. The stress entry stays in as a listed miss in signoff/pending. Removing xclamp so that the slip would overstress a device would weaken the design, so the clamp stays.
 
 Input-device fault weaker on the extracted core
-   The stress fault draws xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together. On the schematic it read 106.5, 346.4 and 33.9 mV over vdd at tt, slow and fast (stress bench). On the extracted core built from the patched script it reads 36.1, 133.0 and 29.7 mV, because the extracted gate and lower-plate wiring (5.9 and 18.8 fF) slow the gate rise, and at tt and fast the worst device is then not the main switch. The stress row catches it at slow, where the main switch sees 1.21 V from gate to drain after a full-scale step. The first patched layout stopped with seven wiring conflicts, because the short device's centre moved by 2.35 um and its gate column landed on columns of the upper row. The patch moves the short device back, so that its gate column stays under the main switch's gate column as the 5 um device's does.
+   The stress fault draws xinput at minimum length (0.13 um instead of 5 um) in the schematic and the layout script together. On the schematic it read 106.5, 346.4 and 33.9 mV over vdd at tt, slow and fast (stress bench). On the extracted core built from the patched script it reads 38.6, 133.0 and 29.5 mV, because the extracted gate and lower-plate wiring (5.9 and 18.8 fF) slow the gate rise, and at tt and fast the worst device is then not the main switch. The stress row catches it at slow, where the main switch sees 1.21 V from gate to drain after a full-scale step. The first patched layout stopped with seven wiring conflicts, because the short device's centre moved by 2.35 um and its gate column landed on columns of the upper row. The patch moves the short device back, so that its gate column stays under the main switch's gate column as the 5 um device's does.
 

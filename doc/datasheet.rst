@@ -28,7 +28,7 @@ C_B against Cp
    C_B is a 14 um square cap_cmim of about 300 fF, twelve times the 20 to 25 fF that the gate node carries with its wiring and wells on the extracted layout. With C_B at 10 um square the extracted switch read 0.834 V of gate drive at slow, and the schematic fell below 0.85 V at two hot, low-supply crossings (doc/failures.rst), because the gate wiring and the leakage of the boosted nodes at 85 C both take from C_B.
 
 Body effect
-   Bootstrapping holds the gate-source voltage but not the threshold. The source of the main switch moves with the input, and the body stays at vss, so Vth at a source of 1.0 V is about 0.13 V above its value at zero source voltage. Ron therefore rises with the input, from 680 to 867 ohm between 0.2 and 1.0 V at tt (behavioural model, below), which no bootstrap can cancel. At 250 kS/s the track time constant of about 2 ns is small enough that this costs little linearity, and the static spurs that remain come from the hold edge.
+   Bootstrapping holds the gate-source voltage but not the threshold. The source of the main switch moves with the input, and the body stays at vss, so Vth at a source of 1.0 V is about 0.13 V above its value at zero source voltage. Ron therefore rises with the input, from 679 to 867 ohm between 0.2 and 1.0 V at tt (model bench, below), which no bootstrap can cancel. At 250 kS/s the track time constant of about 2 ns is small enough that this costs little linearity, and the static spurs that remain come from the hold edge.
 
 Ports
 -----
@@ -58,7 +58,7 @@ Ports
 Timing
 ------
 
-clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot is high, and bot can fall only while trk is high. The guard times below are measured on the clkgen bench (schematic with the core's gate and wire loads) by `signoff run signoff/thrumboot.toml`, mid-swing to mid-swing.
+clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot is high, and bot can fall only while trk is high. The guard times below are measured on the clkgen bench (the clkgen schematic loaded by the extracted core and the top level's wires) by ``signoff run signoff/thrumboot.toml``, mid-swing to mid-swing.
 
 .. list-table::
    :header-rows: 1
@@ -70,24 +70,24 @@ clk high is track. At the falling clk edge bot falls first and floats the lower 
      - fast
    * - bot falling to trk falling (ns)
      - 1 to 10
-     - 1.97
-     - 2.82
-     - 1.43
+     - 2.14
+     - 3.10
+     - 1.56
    * - trk falling to bot rising (ns)
      - at least 2
-     - 4.01
-     - 6.31
-     - 2.78
+     - 4.08
+     - 6.41
+     - 2.88
    * - slowest 10-90% edge of trk, trkb, bot (ns)
      - under 1
-     - 0.68
-     - 0.88
-     - 0.54
+     - 0.62
+     - 0.79
+     - 0.51
 
 Performance
 -----------
 
-The rows below come from ``signoff run signoff/thrumboot.toml`` on the extracted core with clkgen as a schematic, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power --corner CORNER`` on the same netlist, because the row is stated at tt. Every figure here is from the extracted core unless the source column says otherwise.
+The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/run`` on a clean clone at commit e65541d, on the extracted core with clkgen as a schematic, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power --corner slow,fast`` on the same netlist, because the row is stated at tt. Every figure here is from the extracted core unless the source column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -100,15 +100,15 @@ The rows below come from ``signoff run signoff/thrumboot.toml`` on the extracted
      - Source
    * - held error against the input (LSB)
      - at most 1
-     - 0.44
-     - 0.38
-     - 0.50
+     - 0.434
+     - 0.375
+     - 0.504
      - extracted, function bench
    * - SFDR at 61/128 fs, full scale (dBc)
      - at least 68 (74 at tt, stretch)
      - 89.2
-     - 89.7
-     - 89.8
+     - 89.6
+     - 89.3
      - extracted, sfdr bench
    * - sampled noise, differential (uV rms, 85 C)
      - at most 120
@@ -116,11 +116,11 @@ The rows below come from ``signoff run signoff/thrumboot.toml`` on the extracted
      - 74.6
      - 83.3
      - extracted, noise bench (an estimate from .noise)
-   * - offset, single samples of 30 draws (mV)
+   * - offset, mean - 3 sigma to mean + 3 sigma of 30 draws (mV)
      - at most 1.5, mean + 3 sigma
-     - -0.065 to 0.037
-     - -0.057 to 0.035 (29 runs)
-     - -0.053 to 0.055
+     - -0.083 to 0.078
+     - -0.065 to 0.060
+     - -0.092 to 0.083
      - extracted, offset bench
    * - droop over a 2 us hold, +FS held, -FS input (mV)
      - at most 1.5 at fast
@@ -130,68 +130,79 @@ The rows below come from ``signoff run signoff/thrumboot.toml`` on the extracted
      - extracted, droop bench
    * - largest device voltage above VDD (mV)
      - at most 50
-     - 35.9
-     - 44.3
-     - 29.2
+     - 38.5
+     - 44.9
+     - 30.0
      - extracted, stress bench
    * - start-up error of the third sample (LSB)
      - at most 1
-     - 0.0052 (schematic core)
+     - 0.0030
      - 0.0036
-     - 0.00006
-     - extracted, startup bench (tt on the schematic core)
+     - 0.0000
+     - extracted, startup bench
    * - supply power at 250 kS/s, full-scale sine (uW)
      - at most 1 at tt
-     - 0.130
-     - 0.093
-     - 0.246
+     - 0.131
+     - 0.094
+     - 0.247
      - extracted, power bench
    * - model SFDR minus transistor SFDR, 128 points (dB)
-     - at most 3 at tt
-     - 2.57
-     -
-     -
+     - at most 3 (slow and fast: own rows)
+     - 0.95
+     - 0.72
+     - 0.26
      - model against extracted, model bench
    * - model SNDR, 4096 points with kT/C noise (dB)
      - at least 70 at tt (stretch)
-     - 77.6
+     - 76.5
      -
      -
      - model, model bench
    * - gate-source voltage of the main switch in track (V)
      - at least 0.85 (own row)
      - 1.007
-     - 0.926
+     - 0.927
      - 1.058
      - schematic with extracted wire loads, bootswitch bench
    * - supply energy of one hold edge (pJ)
      - at most 0.25 (own row)
-     - 0.114
-     - 0.081
-     - 0.172
+     - 0.119
+     - 0.084
+     - 0.178
      - schematic with extracted wire loads, bootswitch bench
 
-One offset run at slow and the extracted startup run at tt stop with "timestep too small" at a clock edge, where the kit's PSP103 model returns NaN, so those rows are open with the reason "tool:" in signoff/pending. The offset range above is from the 29 runs that completed, and another draw of 30 samples at slow (``--seed 2``) reads 0.066 mV, mean plus 3 sigma. The startup figure at tt is from the same bench on the schematic core. ``make converge`` reran function and sfdr at tt with reltol 1e-5, trtol 0.7 and a tenth of the output step (runs/converge.txt), and the held error moved by 0.0002 LSB and SFDR by 0.28 dB.
+Every transient has time points through each of its clk and en edges from an isolated source (benches/edges.spice), because without them about one run in thirty to fifty stopped at a clock edge, where a diverged Newton step left the kit's PSP103 model at NaN (doc/failures.rst). runs/stalls.txt (``make stalls``) records the stall counts over mismatch runs with and without the points, and how far the figures move. ``make converge`` reran function and sfdr at tt with reltol 1e-5, trtol 0.7 and a tenth of the output step and of the edge point spacing (runs/converge.txt), and the held error moved by 0.005 LSB and SFDR by 0.34 dB.
 
 The extracted 128-point spectrum at tt (``make plots``, sfdr bench) is shown below. Its largest spurs are odd harmonics between -89 and -92 dBc.
 
 .. image:: spectrum_extracted.png
 
-The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.246 uW) and at slow (44.3 mV). doc/failures.rst records the three attempts for each.
+The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.247 uW) and at slow (44.9 mV). doc/failures.rst records the three attempts for each.
 
-`make crossings` ran the shortest bench of each block at five crossings of the specification's ranges (runs/crossings.txt). Every row is met there except sfdr with ss devices and bcs passives, whose run stalled. The tightest figures are a clkgen edge of 0.99 ns at ss, 1.08 V and 85 C, a gate drive of 0.862 V at ff, 1.08 V and 85 C, and 44.5 mV of stress with ss devices and bcs passives.
+``make crossings`` ran the shortest bench of each block at five crossings of the specification's ranges (runs/crossings.txt), and every row is met there. The tightest figures are a clkgen edge of 0.88 ns at ss, 1.08 V and 85 C, a gate drive of 0.863 V at ff, 1.08 V and 85 C, and 45.7 mV of stress with ss devices and bcs passives.
 
 Behavioural model
 -----------------
 
-model/thrumboot.sv is a real-number SystemVerilog model with the IP's ports (real vdd, vss, inp, inn, outp and outn, logic clk and en) for chip-level simulation and for records too long for the transistors. While clk and en are high each side tracks its input through a first-order response with time constant (r_source + Ron(v)) C_H. At t_bot after the falling edge of clk and en the side holds its value plus pedestal(v), plus one Gaussian draw of sqrt(kT/C_H) when noise is on, and during the hold it integrates the droop rate leak(h, u) of the held value h against the present input u. The inputs are taken as piecewise linear between changes up to 10 ns apart. Its tables are read from a parameter file (PARAMS, or +params=FILE), and NOISE and SEED (or +noise and +seed) switch the kT/C draw and seed it. A missing or garbled file stops the run.
+model/thrumboot.sv is a real-number SystemVerilog model with the IP's ports (real vdd, vss, inp, inn, outp and outn, logic clk and en) for chip-level simulation and for records too long for the transistors. vdd and vss are not modelled. While clk and en are high each side tracks its input through a first-order response with time constant (r_source + Ron(v)) C_H. At t_bot after the falling edge of clk and en the side holds its value plus pedestal(v), plus one Gaussian draw of sqrt(kT/C_H) when noise is on. During the hold it integrates the droop rate leak(h, u) of the held value h against the present input u, and the recovery term below. The inputs are taken as piecewise linear between changes up to 10 ns apart. Its tables are read from a parameter file (PARAMS, or +params=FILE), and NOISE and SEED (or +noise and +seed) switch the kT/C draw and seed it. A missing, repeated, unknown or garbled key stops the run.
 
 ::
 
    iverilog -g2012 -o thrumboot.vvp model/thrumboot.sv TESTBENCH.sv
    vvp -n thrumboot.vvp +params=model.params +noise=1 +seed=1
 
-The model bench (benches/model.tcl, run by ``signoff run`` at tt) writes the parameter file from transient runs of the extracted core with clkgen and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine, and the leakage from 2 us holds at five held values and three inputs. Each table is a smooth polynomial (order 4 in the input, a quadratic in held value and input for the leakage), so the model adds no interpolation spurs. The figures below are from the model bench on the extracted core, at tt within ``signoff run`` and at slow and fast from ``signoff sim signoff/thrumboot.toml model --corner slow,fast`` at the same commit. The specification states the agreement at tt only.
+Ron is a quartic in v - v_center and the leakage a quadratic in held value and input. The pedestal is a Chebyshev series of order 11, pedestal(v) = sum of ped_k T_k((v - v_center)/v_half) with v_half = 0.4 V, so that on a full-scale sine its k-th term gives the k-th harmonic alone and the table adds no spur of its own. The recovery term carries the comparator fixture's input device that a change of the held difference turns off. Its drain rises quickly and then creeps up, and the creep moves the hold node through the device's gate-drain capacitance for tens of microseconds, so it depends on earlier samples. Each side holds a state u in seconds that persists across samples:
+
+::
+
+   du/dt   = 1 - lambda u
+   lambda  = 1 / (tau_on (1 + exp(-(d - center) / width))) + 1 / tau_off
+   d ln u  = coupling dv      on every change dv of the side's own level
+   dv/dt  += gain d(ln u)/dt  in hold
+
+where d is the side's level less the other side's. With the device on, u stays near tau_on. Turned off, u grows about linearly and the hold node moves as gain ln u, until u settles at tau_off.
+
+The model bench (benches/model.tcl) writes the parameter file at each corner from transient runs of the extracted core with clkgen and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine read just after the hold edge, the leakage from 2 us holds at five held values and three inputs, and the recovery from a run of held levels and step excursions in track, fitted by a simplex search on the drift over each hold. The figures below are from the model bench in the same CI run as the performance table.
 
 .. list-table::
    :header-rows: 1
@@ -205,47 +216,51 @@ The model bench (benches/model.tcl, run by ``signoff run`` at tt) writes the par
      - 1.853
      - 1.536
    * - clk falling to bot falling, t_bot (ns)
-     - 0.93
-     - 1.35
+     - 0.95
+     - 1.38
      - 0.80
    * - Ron per side, bottom switch included, 0.2 to 1.0 V (ohm)
-     - 679.5 to 866.9
-     - 888.6 to 1282.2
-     - 643.3 to 750.8
-   * - pedestal per side, held minus input, 0.2 to 1.0 V (uV)
-     - 1062.8 to 485.1
-     - 975.5 to 459.0
-     - 1007.0 to 339.5
-   * - pedestal span (uV)
-     - 577.7
-     - 516.5
-     - 667.5
+     - 679.3 to 866.5
+     - 888.1 to 1281.1
+     - 643.1 to 750.5
+   * - pedestal per side, held minus input, over 0.2 to 1.0 V (uV)
+     - 470.8 to 1052.0
+     - 512.5 to 1017.1
+     - 285.5 to 961.1
    * - droop rate span over every held value and input (uV/us)
      - 1.83
-     - 0.77
+     - 0.76
      - 22.4
-   * - model SFDR, 128 points at 61/128 fs, noise off (dBc)
-     - 86.74
-     - 104.14
-     - 87.03
+   * - recovery tau_on, tau_off
+     - 20 ns, 6.07 us
+     - 20 ns, 12.6 us
+     - 20 ns, 0.50 us
+   * - recovery centre, width, coupling
+     - -0.237 V, 28.3 mV, 11.3 /V
+     - -0.176 V, 26.7 mV, 13.1 /V
+     - -0.267 V, 37.8 mV, 8.8 /V
+   * - recovery gain, fit rms (uV)
+     - 49.0, 1.17
+     - 34.6, 0.87
+     - 68.6, 0.59
+   * - model SFDR, 128 points at 61/128 fs, mid-hold, noise off (dBc)
+     - 88.26
+     - 88.91
+     - 89.51
    * - transistor SFDR, the same record (dBc)
-     - 89.31
-     - 89.69
-     - 89.76
-   * - transistor SFDR, 128 points at 1/128 fs (dBc)
-     - 86.74
-     - 94.97
-     - 87.01
-   * - sfdr_delta_db (at most 3 at tt)
-     - 2.57
-     - 14.45
-     - 2.73
+     - 89.21
+     - 89.63
+     - 89.25
+   * - sfdr_delta_db (at most 3)
+     - 0.95
+     - 0.72
+     - 0.26
    * - model SNDR, 4096 points at 1951/4096 fs, noise on (dB)
-     - 77.56
-     - 79.27
-     - 76.53
+     - 76.54
+     - 77.55
+     - 76.24
 
-At slow the model does not agree with the transistors. The transistors' static spurs there are the fifth and seventh harmonics (-95.0 and -100.8 dBc at 1/128 fs, with the third at -110.9 dBc), which a pedestal table of order 4 cannot carry, and the model's largest spur is its third harmonic at -104.1 dBc. The drift of the fixture during hold then brings the transistors' 61/128 fs record to 89.7 dBc. The model's SFDR therefore stands for tt and fast, where it is 2.6 and 2.7 dB pessimistic, and not for slow.
+tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so only tau_off of the two time constants is resolved (doc/failures.rst). After a step of the held difference from 0.8 to -0.8 V at tt the transistors drift by 23.6, 7.7, 4.8, 3.6 and 2.9 uV/us over the next five holds and the model by 24.6, 6.4, 3.5, 2.4 and 2.0 uV/us.
 
 .. image:: ron.png
 
@@ -253,18 +268,16 @@ At slow the model does not agree with the transistors. The transistors' static s
 
 .. image:: droop.png
 
-The transistors' SFDR at tt is set by two effects, which the model bench's records separate (runs/model_sfdr_sources.txt). A record at 1/128 fs and the 61/128 fs record strobed just after the hold edge both show a static third harmonic at -86.7 dBc. It comes from the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge, and the pedestal table carries it (the model's slow record matches within 0.01 dB). Strobed in the middle of the hold at 61/128 fs, the transistors read 89.3 dBc instead. Each sample then flips the sign of the held difference and cuts off the other input device of the comparator, whose drain recovers over tens of microseconds and moves the hold node by up to 60 uV a side through its gate-drain capacitance. That drift depends on the previous sample, so no table of level can carry it, and the model is pessimistic by the 2.6 dB that it cancels.
+runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on records at 1/128 fs and 61/128 fs strobed just after the hold edge and in mid-hold, with each new term of the model left out in turn. The static part is the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge. It is a third harmonic near -86.5 dBc at tt and fast, and fifth and seventh harmonics at slow, and the pedestal series carries it. The dynamic part is the recovery during hold. At 61/128 fs every sample flips the sign of the held difference, and by mid-hold the recovery cancels part of the static third harmonic at tt and fast and adds fifth to ninth harmonics, while at slow it lowers the SFDR by about 6 dB. Without the recovery term the model reads 86.4, 96.5 and 86.5 dBc at tt, slow and fast, and with the pedestal cut after its fourth term 87.8, 90.6 and 89.5 dBc.
 
-The droop table is a quadratic in the held value, which fits the measured rates within about 0.3 uV/us (0.6 uV over a hold, against an LSB of 1.56 mV). The track lag of the transistors is about 0.25 ns shorter than (500 ohm + Ron) C_H, which shifts the phase of the record and moves no spur.
-
-``make spectrum`` runs the model bench at tt and prints the DFT of the model's 4096-point record with kT/C noise: SFDR 86.4 dBc, SNDR 77.6 dB and THD 86.4 dB (at the commit of this datasheet).
+``make spectrum`` runs the model bench at tt and prints the DFT of the model's 4096-point record with kT/C noise.
 
 .. image:: spectrum_model.png
 
 Planted faults
 --------------
 
-Three faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug.
+Four faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug. The figures are from the same CI run.
 
 .. list-table::
    :header-rows: 1
@@ -274,15 +287,18 @@ Three faults are planted in copies of the project by ``signoff run``. Each is a 
      - Effect
    * - late_bot: bot is driven by the late phase, so the main switch opens before the lower plates float
      - clkgen_sampling_order
-     - bot falls 0.2 ns after trk at tt
+     - bot falls 0.03, 0.04 and 0.05 ns after trk at tt, slow and fast
+   * - short_input: xinput at minimum length in the schematic and the layout script, so the gate rises within a few nanoseconds of the track edge
+     - stress, at slow
+     - 133.0 mV over vdd at slow (38.6 and 29.5 mV at tt and fast)
    * - no_protection: the gate pull-down's protection device removed, its drain joined to its source, in the schematic and the layout script
      - function (not stress, listed in signoff/pending)
-     - the clamp on mid then holds the gate at vdd, so the switch is never boosted: 110.6 LSB of held error at tt
+     - the clamp on mid then holds the gate at vdd, so the switch is never boosted: 110.5 LSB of held error at tt
    * - moved_unit: one hold-capacitor unit wired to the other side in the layout (signoff/core.toml)
      - lvs
      - three units on outp and five on outn
 
-The late-bot fault turns bottom-plate sampling into top-plate sampling. The channel charge of the bootstrapped switch hardly depends on the signal and is mostly common to both sides, so the specification's rows still pass. The function bench with the fault reads 0.53, 0.41 and 0.82 LSB at tt, slow and fast (0.44, 0.38 and 0.50 without it), and the transistor record below reads 86.4 dBc. The offset bench was not run with the fault. The fault shows in the model's tables. The model bench at tt on the extracted core, with tests/faults/late_bot.patch applied to a copy of the project, reads:
+The late-bot fault turns bottom-plate sampling into top-plate sampling. The channel charge of the bootstrapped switch hardly depends on the signal and is mostly common to both sides, so the specification's rows still pass. The function bench with the fault read 0.53, 0.41 and 0.82 LSB at tt, slow and fast (0.44, 0.38 and 0.50 without it), and the offset bench was not run with the fault. The fault shows in the model's tables. The model bench at tt on the extracted core, as it stood before the recovery term and the pedestal series, read with tests/faults/late_bot.patch applied to a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -343,9 +359,7 @@ layout/rules.py measures two of the kit's rules on the built core, and ``make te
 Open items
 ----------
 
-signoff/pending lists what is not met, and CI prints it. ``signoff run signoff/thrumboot.toml`` ends SIGNOFF OPEN on these items.
+signoff/pending lists what is not met, and CI prints it. ``signoff run signoff/thrumboot.toml`` ends SIGNOFF OPEN on its first item.
 
-- The offset row at slow and the startup row at tt on the extracted core (each has one run that stops at a clock edge with "timestep too small", where the kit's PSP103 model returns NaN). The figures above come from the runs that complete and from the stand-in runs named there.
 - The no_protection fault aimed at the stress row, which the slip cannot fail in this design (doc/failures.rst). The same patch is caught by the function row.
-- Targets of the project's own: 0.2 uW at every corner (0.246 uW at fast) and 25 mV of device stress (44.3 mV at slow), each missed after three recorded attempts.
-- The sfdr crossing with ss devices and bcs passives, whose run stalled in the same way.
+- Targets of the project's own: 0.2 uW at every corner (0.247 uW at fast) and 25 mV of device stress (44.9 mV at slow), each missed after three recorded attempts.

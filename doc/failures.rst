@@ -82,7 +82,7 @@ Benches
 -------
 
 Transient stalls at clock edges
-   About one transient in thirty to fifty stopped with "timestep too small" 0.3 to 3 ns after a clk or en edge, at every corner and on the schematic as well as the extracted core. On the drawn core one offset run at slow, the startup run at tt and the sfdr crossing with ss devices and bcs passives stopped, and the offset and startup rows stood in signoff/pending as tool rows. The stall is not a property of the circuit. After a long step, the first step through a clk edge spans the whole edge and Newton diverges. In the startup run at tt the iterates swung between 2 and 21 V for 23 iterations before reaching 1e13 V, the PSP gate current then overflowed and the junction currents turned NaN. ngspice evaluates OSDI devices at the last Newton iterate, so every retry down to 2.5e-20 s started from that NaN and the run stopped. The runs are deterministic, and that stall repeated bit for bit with a wire capacitor changed by 0.1 % and by 10 %. The gate-channel current of the model is where the NaN first appears (the kit's Verilog-A source rebuilt with OpenVAF ran through once Igc0 in PSP103_module.include was zero), but the cause is the diverged step. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol, or a 2 ns maximum step cured it. Every transient deck now has time points through each of its clk and en edges from an isolated source (benches/edges.spice), every 0.2 ns for 4 ns and every 0.5 ns to 12 ns after the edge, so the step stays short through the edge and through clkgen's transitions that follow it. The first version of these points began on the edge itself, and the sfdr crossing at ff, 1.08 V, 85 C still stopped at 484.1 us, the start of a clk edge, because a long step landed on that first point. Two more points in the nanosecond before each edge cured it (90.15 dBc), as did a 10 ns maximum step at a much higher cost (90.06 dBc). runs/stalls.txt (``make stalls``) records the stall counts with and without the points and how far the figures move. On the final netlists 7 of 360 clkgen mismatch runs at slow and 1 of the 90 offset runs stopped without the points, and none with them, and the startup run at tt stopped only without them. Function, sfdr and the offset statistic moved by at most 0.002 LSB, 0.04 dB and 0.005 mV, and the clkgen timings by at most 0.06 ns. With the points, the stress figure rose from 35.9 to 38.5 mV at tt, from 44.3 to 44.9 mV at slow and from 29.2 to 30.0 mV at fast, because trk falls about 0.05 ns later at the sampling edge and trk_n_low dips deeper. A run of the power-up case at tt with reltol 1e-5 read 38.8 mV both with and without the points, so the earlier figure was under-resolved.
+   About one transient in thirty to fifty stopped with "timestep too small" 0.3 to 3 ns after a clk or en edge, at every corner and on the schematic as well as the extracted core. On the drawn core one offset run at slow, the startup run at tt and the sfdr crossing with ss devices and bcs passives stopped, and the offset and startup rows stood in signoff/pending as tool rows. The stall is not a property of the circuit. After a long step, the first step through a clk edge spans the whole edge and Newton diverges. In the startup run at tt the iterates swung between 2 and 21 V for 23 iterations before reaching 1e13 V, the PSP gate current then overflowed and the junction currents turned NaN. ngspice evaluates OSDI devices at the last Newton iterate, so every retry down to 2.5e-20 s started from that NaN and the run stopped. The runs are deterministic, and that stall repeated bit for bit with a wire capacitor changed by 0.1 % and by 10 %. The gate-channel current of the model is where the NaN first appears (the kit's Verilog-A source rebuilt with OpenVAF ran through once Igc0 in PSP103_module.include was zero), but the cause is the diverged step. None of trapezoidal integration, KLU, maxord 1, rshunt, a larger gmin, itl4 of 100, trtol of 1, a looser abstol or vntol, or a 2 ns maximum step cured it. Every transient deck now has time points through each of its clk and en edges from an isolated source (benches/edges.spice), every 0.2 ns for 4 ns and every 0.5 ns to 12 ns after the edge, so the step stays short through the edge and through clkgen's transitions that follow it. The first version of these points began on the edge itself, and the sfdr crossing at ff, 1.08 V, 85 C still stopped at 484.1 us, the start of a clk edge, because a long step landed on that first point. Two more points in the nanosecond before each edge cured it (90.15 dBc), as did a 10 ns maximum step at a much higher cost (90.06 dBc). runs/stalls.txt (``make stalls``) records the stall counts with and without the points and how far the figures move. On the final netlists 7 of 360 clkgen mismatch runs at slow and 1 of the 90 offset runs stopped without the points, and none with them, and the startup run at tt stopped only without them. Function, sfdr and the offset statistic moved by at most 0.002 LSB, 0.04 dB and 0.005 mV, and the clkgen timings by at most 0.07 ns. With the points, the stress figure rose from 35.9 to 38.5 mV at tt, from 44.3 to 44.9 mV at slow and from 29.2 to 30.0 mV at fast, because trk falls about 0.05 ns later at the sampling edge and trk_n_low dips deeper. A run of the power-up case at tt with reltol 1e-5 read 38.8 mV both with and without the points, so the earlier figure was under-resolved.
 
 clkgen bench operating point under the core's load
    With the core instantiated as its load, the clkgen bench started from an operating point with the hold nodes set by .ic and the phases as guesses. In 360 mismatch runs at slow three found no operating point (gmin and source stepping failed, then the transient operating point), because the core's hold and bootstrap nodes float in DC. The bench now starts from zero with both supplies ramped in 10 ns, as the other transient benches do, reads its thresholds from the settled supply, and checks the idle outputs from 0.5 us. The three draws then run through, and the nominal figures at tt, slow and fast are unchanged.

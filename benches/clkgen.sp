@@ -4,10 +4,9 @@ thrumboot clkgen: phase order, guard times, edges and power
 
 * the top level of benches/toplevel.spice with the core on a supply of its own,
 * so that the measured power is clkgen's alone (tests/stress.test)
-xclk vdd 0 en clk trk trkb bot clkgen
+xclk vdd 0 en clk trk bot clkgen
 xcore vddcore 0 trk bot inp inn outp outn core
 cw_trk trk 0 6f
-cw_trkb trkb 0 6f
 cw_bot bot 0 6f
 cw_inp inp 0 3f
 cw_inn inn 0 3f
@@ -54,7 +53,7 @@ xen_points10 edge_points delay=31u period=1
 xen_points11 edge_points delay=34.9995u period=1
 
 .control
-save v(vdd) v(trk) v(trkb) v(bot) vdd#branch
+save v(vdd) v(trk) v(bot) vdd#branch
 tran 20n 41u uic
 
 let level = vecmax(v(vdd))
@@ -67,27 +66,23 @@ let failed = 0
 * each found on its own, so that an interval between edges in the wrong order
 * comes out negative
 let trk_rise = 1e9
-let trkb_fall = 1e9
 let bot_fall = 1e9
 let trk_fall = 1e9
-let trkb_rise = 1e9
 let bot_rise = 1e9
 meas tran trk_rise when v(trk)=$&half rise=1 td=12.9u
-meas tran trkb_fall when v(trkb)=$&half fall=1 td=12.9u
 meas tran bot_fall when v(bot)=$&half fall=1 td=14.9u
 meas tran trk_fall when v(trk)=$&half fall=1 td=14.9u
-meas tran trkb_rise when v(trkb)=$&half rise=1 td=14.9u
 meas tran bot_rise when v(bot)=$&half rise=1 td=14.9u
-compose crossings values $&trk_rise $&trkb_fall $&bot_fall $&trk_fall $&trkb_rise $&bot_rise
+compose crossings values $&trk_rise $&bot_fall $&trk_fall $&bot_rise
 if vecmax(crossings) > 1e8
   echo "clkgen: a phase crossing was not found"
   let failed = 1
 end
 
 * 10-90% edges in the same period
-let edges = vector(6)
+let edges = vector(4)
 let k = 0
-foreach node trk trkb bot
+foreach node trk bot
   let low_rise = 1e9
   let high_rise = 1e9
   let high_fall = 1e9
@@ -119,16 +114,14 @@ end
 
 * phase order over the whole run
 * trk may be high with bot low only after bot fell while trk was high,
-* so entering that state from trk low is a fault, as is trk and trkb both high
+* so entering that state from trk low is a fault
 let trk_high = v(trk) gt half
-let trkb_high = v(trkb) gt half
 let bot_high = v(bot) gt half
 let n = length(trk_high)
 let unguarded = trk_high and not bot_high
 let entry = unguarded[1,n-1] and not trk_high[0,n-2]
-let overlap = trk_high and trkb_high
 let order_ok = 1
-if unguarded[0] > 0 | vecmax(entry) > 0 | vecmax(overlap) > 0
+if unguarded[0] > 0 | vecmax(entry) > 0
   let order_ok = 0
 end
 
@@ -136,22 +129,17 @@ end
 * from 0.5 us, once the supply ramp has settled
 let idle = (time gt 0.5u) and (time lt 4u)
 let away = 2*level*(1 - idle)
-let quiet = (vecmax(idle*v(trk)) lt low) and (vecmin(v(trkb) + away) gt high)
-let quiet = quiet and (vecmin(v(bot) + away) gt high)
+let quiet = (vecmax(idle*v(trk)) lt low) and (vecmin(v(bot) + away) gt high)
 
 if failed > 0
   quit 1
 end
 let bot_to_trk_ns = (trk_fall - bot_fall)*1e9
-let trk_to_trkb_ns = (trkb_rise - trk_fall)*1e9
 let trk_to_bot_ns = (bot_rise - trk_fall)*1e9
-let trkb_to_trk_ns = (trk_rise - trkb_fall)*1e9
 let power_nw = power*1e9
 let leakage_nw = leakage*1e9
 echo "bot_to_trk_ns = $&bot_to_trk_ns"
-echo "trk_to_trkb_ns = $&trk_to_trkb_ns"
 echo "trk_to_bot_ns = $&trk_to_bot_ns"
-echo "trkb_to_trk_ns = $&trkb_to_trk_ns"
 echo "edge_ns = $&edge_ns"
 echo "power_nw = $&power_nw"
 echo "leakage_nw = $&leakage_nw"

@@ -23,7 +23,7 @@ vinn inns 0 0.2
 
 * the clock phases at t = 0, as guesses, because the operating point with clk high
 * fails at slow without them and a failed one drops the initial conditions
-.nodeset v(trk)={vdd*clk_high*(1 - ramp)} v(trkb)={vdd*(1 - clk_high)*(1 - ramp)}
+.nodeset v(trk)={vdd*clk_high*(1 - ramp)}
 .nodeset v(bot)={vdd*(1 - ramp)}
 
 .control

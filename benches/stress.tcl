@@ -75,7 +75,7 @@ set swap_n "pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)"
 # is complete. Every other case must converge at its operating point, with the
 # phases as guesses and the hold nodes, which float in dc, set to the opposite
 # extreme; left free, they sink the operating point at ff, 1.32 V and -20 C.
-set phases [list v(trk)=0 "v(trkb)={vdd}" "v(bot)={vdd}"]
+set phases [list v(trk)=0 "v(bot)={vdd}"]
 set held [list v(outp)=0.2 v(outn)=1.0]
 set cases [dict create]
 dict set cases powerup [dict create \

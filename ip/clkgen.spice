@@ -1,4 +1,4 @@
-* clkgen: track, trackb and bottom-plate phases from the bench clock
+* clkgen: track and bottom-plate phases from the bench clock
 
 * gates
 .subckt clkgen_inv in out vdd vss wn=0.15u wp=0.15u nlength=0.13u plength=0.2u
@@ -14,15 +14,6 @@ xnb mid b vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 * mid floats when b is off, and a falling last would pull it below vss
 xhold vdd mid vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1
 .ends clkgen_nand2
-
-.subckt clkgen_nor2 a b out vdd vss wn=0.15u wp=0.15u nlength=0.13u plength=0.2u
-xpa mid a vdd vdd sg13_lv_pmos w={wp} l={plength} ng=1
-xpb out b mid vdd sg13_lv_pmos w={wp} l={plength} ng=1
-xna out a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
-xnb out b vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
-* mid floats high when a is off, and b rising last would lift it above vdd
-xhold vss mid vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-.ends clkgen_nor2
 
 * out = not(a and (b or c))
 .subckt clkgen_oai21 a b c out vdd vss wn=0.15u wp=0.15u nlength=0.13u plength=0.2u
@@ -61,14 +52,14 @@ xn out in vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xload vdd out vdd vdd sg13_lv_pmos w=1u l=1u ng=1
 .ends clkgen_delay
 
-.subckt clkgen vdd vss en clk trk trkb bot
+.subckt clkgen vdd vss en clk trk bot
 
 * input gate
 xgate clk en gaten vdd vss clkgen_nand2
 xgbuf gaten gate vdd vss clkgen_inv
 
 * sampling delay
-* bot leads trk by 1.4 ns at fast and 2.8 ns at slow, inside the 1 to 10 ns window
+* bot leads trk by 1.6 ns at fast and 3.1 ns at slow, inside the 1 to 10 ns window
 xd1a gate d1a vdd vss clkgen_delay plength=1u
 xd1b d1a gate_late vdd vss clkgen_delay plength=0.5u
 
@@ -77,20 +68,14 @@ xreq gate_late bot trk reqn vdd vss clkgen_oai21
 xreqi reqn req vdd vss clkgen_inv
 xreq_hold vss req vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 
-* break before make
-xtrknor reqn trkb trkx vdd vss clkgen_nor2
-xtrkbuf1 trkx trkd vdd vss clkgen_inv wp=0.3u
+* trk driver
+xtrkbuf1 req trkd vdd vss clkgen_inv wp=0.3u
 * trkd overshoots vdd at slow from the input edge of its small driver
 xtrkd_hold vss trkd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xtrkbuf2 trkd trk vdd vss clkgen_inv wn=0.4u wp=1u
-xtrkbnor req trk trkbx vdd vss clkgen_nor2
-xtrkbbuf1 trkbx trkbd vdd vss clkgen_inv wp=0.3u
-xtrkbd_hold vss trkbd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-* trkb drives only its wire, a large buffer would kick it past the rails
-xtrkbbuf2 trkbd trkb vdd vss clkgen_inv wn=0.15u wp=0.4u
 
 * bot guard delay
-* 2.8 ns at fast, above the 2 ns floor
+* 2.9 ns at fast, above the 2 ns floor
 xd2a trk d2a vdd vss clkgen_delay plength=2.5u
 xd2b d2a trk_late vdd vss clkgen_delay plength=0.5u
 

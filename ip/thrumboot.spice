@@ -1,13 +1,12 @@
 * thrumboot top level: clock generator and sampling core
 
 .subckt thrumboot vdd vss en clk inp inn outp outn
-xclk vdd vss en clk trk trkb bot clkgen
+xclk vdd vss en clk trk bot clkgen
 xcore vdd vss trk bot inp inn outp outn core
 
 * estimated wire loads
 * the phase lines run about 60 um from clkgen across the core, at about 0.1 fF/um
 cw_trk trk vss 6f
-cw_trkb trkb vss 6f
 cw_bot bot vss 6f
 * inputs and outputs leave the core on 30 um of Metal2 each
 cw_inp inp vss 3f

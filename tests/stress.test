@@ -356,7 +356,7 @@ test stress-7.3 {the deck-level top level of the benches is ip/thrumboot.spice w
         lappend written $card
     }
     list [llength $wrapped] [expr {[lsort $wrapped] eq [lsort $written]}]
-} -result {11 1}
+} -result {10 1}
 
 test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on its own supply} -body {
     set top {}
@@ -370,7 +370,7 @@ test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on i
         }
     }
     list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}]
-} -result {11 1}
+} -result {10 1}
 
 # device count against the schematic
 

@@ -1,4 +1,8 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval bootswitch {
+    namespace path ::draw
+
     # name model w l drain gate source, then how drain and source leave:
     # ch to a channel track, rail to the row's tie strip, out to the cell edge,
     # pin to the Metal4 column of the input pin
@@ -105,22 +109,14 @@ namespace eval bootswitch {
     variable columns {}
 }
 
-# drawing helpers, all in um
-
-proc bootswitch::snap {value} {
-    return [format %.3f [expr {round($value*200.0)/200.0}]]
-}
+# drawing helpers of the switch cell: every routed shape is recorded with its
+# net for the spacing check
 
 proc bootswitch::rect {layer x0 y0 x1 y1 {net ""}} {
     variable shapes
-    set left [snap [expr {min($x0, $x1)}]]
-    set right [snap [expr {max($x0, $x1)}]]
-    set bottom [snap [expr {min($y0, $y1)}]]
-    set top [snap [expr {max($y0, $y1)}]]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
+    set corners [draw::rect $layer $x0 $y0 $x1 $y1]
     if {$net ne ""} {
-        lappend shapes [list $layer $net $left $bottom $right $top]
+        lappend shapes [list $layer $net {*}$corners]
     }
 }
 
@@ -400,18 +396,15 @@ proc bootswitch::wire_row {placed facing rail_y rail_net} {
     }
 }
 
-# substrate tie strip
+# tie strips along a row
 proc bootswitch::tie {x0 x1 y} {
-    rect psc $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
-    rect psd [expr {$x0 - 0.07}] [expr {$y - 0.15}] [expr {$x1 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y - 0.13}] [expr {$x1 + 0.05}] [expr {$y + 0.13}] vss
+    variable shapes
+    lappend shapes [list m1 vss {*}[draw::tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
 }
 
-# n-well tie strip
 proc bootswitch::well_tie {x0 x1 y net} {
-    rect nsc $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]
-    rect nsd [expr {$x0 - 0.07}] [expr {$y - 0.15}] [expr {$x1 + 0.07}] [expr {$y + 0.15}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y - 0.13}] [expr {$x1 + 0.05}] [expr {$y + 0.13}] $net
+    variable shapes
+    lappend shapes [list m1 $net {*}[draw::well_tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
 }
 
 # whether one shape of the same net touches both
@@ -493,13 +486,7 @@ proc bootswitch::draw {} {
     variable right_edge
     variable pin_column ""
 
-    # start from an empty cell, whatever an earlier run left in it
-    load bootswitch
-    select top cell
-    select area
-    catch {delete}
-    box values -1000um -1000um 1000um 1000um
-    erase *
+    draw::empty bootswitch
 
     # rows
     set upper_bottom [expr {[top_track] + 0.75}]
@@ -606,8 +593,7 @@ proc bootswitch::draw {} {
 }
 
 namespace eval core {
-    # snap, rect and pin come from the bootswitch
-    namespace path ::bootswitch
+    namespace path ::draw
 
     # hold-capacitor units, 2 rows by 4 columns
     variable unit 16.28
@@ -684,20 +670,6 @@ proc core::stack {x y lower upper} {
     for {set level $lower} {$level < $upper} {incr level} {
         via $level $x $y
     }
-}
-
-proc core::metal_level {layer} {
-    if {![regexp {^metal([1-7])$} $layer -> level]} {
-        error "pin on $layer, not on metal"
-    }
-    return $level
-}
-
-# substrate tie strip with its Metal1
-proc core::tie {x0 y0 x1 y1} {
-    rect psc $x0 $y0 $x1 $y1
-    rect psd [expr {$x0 - 0.07}] [expr {$y0 - 0.07}] [expr {$x1 + 0.07}] [expr {$y1 + 0.07}]
-    rect m1 [expr {$x0 - 0.05}] [expr {$y0 - 0.05}] [expr {$x1 + 0.05}] [expr {$y1 + 0.05}]
 }
 
 # unit centres of the P half, the N half is its mirror
@@ -831,33 +803,6 @@ proc core::draw_bottom_switches {} {
         [expr {$switch_u + 0.64}] [expr {$gate_y + 0.08}]
 }
 
-# pin boxes and layers of the drawn bootswitch cell, in its own coordinates
-proc core::switch_pins {} {
-    load bootswitch
-    select top cell
-    set pins [dict create bbox [box values]]
-    foreach name {vdd vss trk in out} {
-        box values 0 0 0 0
-        if {[catch {findlabel $name}]} {
-            error "bootswitch has no pin $name"
-        }
-        set area [box values]
-        select area labels
-        set layer ""
-        foreach entry [lindex [what -list] 1] {
-            if {[lindex $entry 0] eq $name} {
-                set layer [lindex $entry 1]
-            }
-        }
-        if {$layer eq ""} {
-            error "bootswitch pin $name has no layer"
-        }
-        dict set pins $name [list $area $layer]
-    }
-    select clear
-    return $pins
-}
-
 # a pin of the placed switch in half coordinates: u0 y0 u1 y1 level
 # the left instance keeps the drawn orientation and the right one is mirrored,
 # so both keep C_B on the side away from the array
@@ -984,7 +929,7 @@ proc core::draw_rows {outer top} {
 
 if {[catch {
     bootswitch::draw
-    set pins [core::switch_pins]
+    set pins [draw::cell_pins bootswitch {vdd vss trk in out}]
 
     load core
     core::draw_array

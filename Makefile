@@ -28,11 +28,16 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/thrumboot.tcl </dev/null
 	test -s build/layout/core.gds
+	test -s build/layout/thrumboot.gds
+	test -s build/layout/thrumboot.lef
 
-# LU.b and wide-metal spacing on the built core
+# LU.b and wide-metal spacing on the built core, clkgen and macro
 rules: layout
 	$(PYTHON_EXE) layout/rules.py build/layout/core.gds core
+	$(PYTHON_EXE) layout/rules.py build/layout/clkgen.gds clkgen
+	$(PYTHON_EXE) layout/rules.py build/layout/thrumboot.gds thrumboot
 
 signoff:
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done

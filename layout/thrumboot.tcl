@@ -256,8 +256,12 @@ proc macro::cover_plates {} {
 if {[catch {
     # the children are read as built and written back unchanged
     gds readonly true
-    gds read core.gds
-    gds read clkgen.gds
+    foreach child {core clkgen} {
+        if {![file readable $child.gds]} {
+            error "no $child.gds in [pwd]"
+        }
+        gds read $child.gds
+    }
 
     macro::draw
     select top cell

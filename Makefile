@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test unit layout rules signoff converge crossings stalls spectrum plots clean
+.PHONY: sim test unit layout rules signoff converge crossings stalls spectrum plots wires clean
 
 SIMDIR := build/signoff/thrumboot.sim
 
@@ -55,6 +55,15 @@ converge:
 # clock-edge stalls with and without the edge time points, in runs/stalls.txt
 stalls:
 	$(TCLSH) benches/stalls.tcl
+
+# the benches' top-level wire loads: each net's capacitance in the extracted
+# macro less what the extracted core and clkgen attach to it
+wires: layout
+	$(SIGNOFF) extract signoff/core.toml core
+	$(SIGNOFF) extract signoff/clkgen.toml clkgen
+	$(SIGNOFF) extract signoff/macro.toml thrumboot
+	$(TCLSH) tcl/wires.tcl benches/wires.spice build/extracted/thrumboot.spice ip/thrumboot.spice \
+		build/extracted/core.spice build/extracted/clkgen.spice
 
 clean:
 	rm -rf build

@@ -4,16 +4,10 @@ thrumboot clkgen: phase order, guard times, edges and power
 
 * the top level of benches/toplevel.spice with the core on a supply of its own,
 * so that the measured power is clkgen's alone (tests/stress.test)
+.include benches/wires.spice
 xclk vdd 0 en clk trk bot clkgen
 xcore vddcore 0 trk bot inp inn outp outn core
-cw_trk trk 0 6f
-cw_bot bot 0 6f
-cw_inp inp 0 3f
-cw_inn inn 0 3f
-cw_outp outp 0 3f
-cw_outn outn 0 3f
-cw_clk clk 0 3f
-cw_en en 0 3f
+xwires 0 trk bot clk en inp inn outp outn toplevel_wires
 
 * both supplies ramp from zero, so the all-zero start of the uic run is
 * consistent; an operating point with the floating hold nodes failed for some

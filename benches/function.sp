@@ -1,10 +1,12 @@
 thrumboot function: held error over a dc staircase
 
 .include ip/thrumboot.spice
+.include benches/wires.spice
 .include benches/comparator.spice
 .include benches/harness.spice
 
 xdut vdd 0 en clk inp inn outp outn thrumboot
+xwires 0 xdut.trk xdut.bot clk en inp inn outp outn toplevel_wires
 
 .include benches/stimulus.spice
 

@@ -9,6 +9,7 @@ source [file join $root benches environment.tcl]
 set corner [setting SIGNOFF_CORNER]
 set temp [setting SIGNOFF_TEMP]
 set top [file join $root benches toplevel.spice]
+set wires [file join $root benches wires.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]
 set stimulus [file join $root benches stimulus.spice]
@@ -19,7 +20,7 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
 if {![string is double -strict $temp] || $temp <= -273.15} {
     fail "SIGNOFF_TEMP is not a temperature: \"$temp\""
 }
-foreach path [list $header $cells $top $load $harness $stimulus [file join $root benches edges.spice] {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
+foreach path [list $header $cells $top $wires $load $harness $stimulus [file join $root benches edges.spice] {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -137,12 +138,13 @@ proc staircase {deviations k0} {
 }
 
 proc write_deck {name inp inn saves stop} {
-    global header cells top load harness stimulus
+    global header cells top wires load harness stimulus
     set channel [open $name.sp w]
     puts $channel "thrumboot model: $name"
     puts $channel ".include $header"
     puts $channel ".include $cells"
     puts $channel ".include $top"
+    puts $channel ".include $wires"
     puts $channel ".include $load"
     puts $channel ".include $stimulus"
     puts $channel ""

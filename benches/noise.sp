@@ -1,6 +1,7 @@
 thrumboot noise: sampled noise estimate from .noise on the track network
 
 .include benches/toplevel.spice
+.include benches/wires.spice
 .include benches/comparator.spice
 .include benches/harness.spice
 

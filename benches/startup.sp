@@ -1,6 +1,7 @@
 thrumboot startup: third sample after enable, bootstrap capacitors discharged
 
 .include benches/toplevel.spice
+.include benches/wires.spice
 .include benches/comparator.spice
 .include benches/harness.spice
 

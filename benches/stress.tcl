@@ -6,6 +6,7 @@ source [file join $root benches environment.tcl]
 
 set corner [setting SIGNOFF_CORNER]
 set top [file join $root benches toplevel.spice]
+set wires [file join $root benches wires.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]
 set schematic [lsort [glob -nocomplain -directory [file join $root ip] *.spice]]
@@ -16,7 +17,7 @@ if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
 set clock [file join $root benches clock.spice]
-foreach path [list $header $cells $top $load $harness $clock {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
+foreach path [list $header $cells $top $wires $load $harness $clock {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -108,12 +109,13 @@ dict set cases enable [dict create \
     inp $swap_p inn $swap_n ic $held nodeset $phases stop 13u start {}]
 
 proc write_deck {path name setup nodes} {
-    global header cells top load harness clock
+    global header cells top wires load harness clock
     set channel [open $path w]
     puts $channel "thrumboot stress: $name"
     puts $channel ".include $header"
     puts $channel ".include $cells"
     puts $channel ".include $top"
+    puts $channel ".include $wires"
     puts $channel ".include $load"
     puts $channel ""
     puts $channel "vdd vdd 0 [dict get $setup supply]"

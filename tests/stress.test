@@ -337,26 +337,53 @@ test stress-7.2 {a missing top-level instance fails} -setup {
     removeFile top.spice
 } -returnCodes error -result {no subcircuit instance rload at the top level}
 
-test stress-7.3 {the deck-level top level of the benches is ip/thrumboot.spice written out} -body {
+# ports of the wire-load subcircuit, and its instance at deck level with every
+# port on the net of the same name
+proc wire_ports {} {
+    foreach {number card} [cards_of [file join $::root benches wires.spice]] {
+        if {[lrange $card 0 1] eq {.subckt toplevel_wires}} {
+            return [lrange $card 2 end]
+        }
+    }
+    error "benches/wires.spice defines no toplevel_wires"
+}
+
+proc wires_card {} {
+    list xwires {*}[lmap port [wire_ports] {expr {$port eq "vss" ? 0 : $port}}] toplevel_wires
+}
+
+test stress-7.3 {the deck-level top level of the benches is ip/thrumboot.spice written out, with the wire loads} -body {
     set wrapped {}
+    set nets {}
     set inside 0
     foreach {number card} [cards_of [file join $::root ip thrumboot.spice]] {
         switch -- [lindex $card 0] {
-            .subckt {set inside 1}
+            .subckt {
+                set inside 1
+                lappend nets {*}[lrange $card 2 end]
+            }
             .ends {set inside 0}
             default {
                 if {$inside} {
                     lappend wrapped [lmap word $card {expr {$word eq "vss" ? 0 : $word}}]
+                    lappend nets {*}[lrange $card 1 end-1]
                 }
             }
         }
     }
+    set strays {}
+    foreach port [wire_ports] {
+        if {$port ni $nets} {
+            lappend strays $port
+        }
+    }
+    lappend wrapped [wires_card]
     set written {}
     foreach {number card} [cards_of [file join $::root benches toplevel.spice]] {
         lappend written $card
     }
-    list [llength $wrapped] [expr {[lsort $wrapped] eq [lsort $written]}]
-} -result {10 1}
+    list [llength $wrapped] [expr {[lsort $wrapped] eq [lsort $written]}] $strays
+} -result {3 1 {}}
 
 test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on its own supply} -body {
     set top {}
@@ -364,13 +391,21 @@ test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on i
         lappend top $card
     }
     set bench {}
+    set core {}
+    set included 0
     foreach {number card} [cards_of [file join $::root benches clkgen.sp]] {
-        if {[regexp {^(xclk|xcore|cw_\S+)$} [lindex $card 0]]} {
+        if {$card eq {.include benches/wires.spice}} {
+            set included 1
+        }
+        if {[lindex $card 0] eq "xcore"} {
+            set core [lindex $card 1]
+        }
+        if {[regexp {^(xclk|xcore|xwires|cw_\S+)$} [lindex $card 0]]} {
             lappend bench [lmap word $card {expr {$word eq "vddcore" ? "vdd" : $word}}]
         }
     }
-    list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}]
-} -result {10 1}
+    list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}] $core $included
+} -result {3 1 vddcore 1}
 
 # device count against the schematic
 

@@ -407,6 +407,71 @@ test stress-7.4 {the clkgen bench loads clkgen with the top level, the core on i
     list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}] $core $included
 } -result {3 1 vddcore 1}
 
+# the power bench's block instances and wire loads with their supply nodes read
+# as vdd, where a supply node is one fed from vdd through a 0 V source
+proc power_top {path} {
+    set cards [cards_of $path]
+    set supplies {}
+    foreach {number card} $cards {
+        if {[string index [lindex $card 0] 0] eq "v" && [lindex $card 1] eq "vdd"
+                && [lrange $card 3 end] in {0 {dc 0}}} {
+            lappend supplies [lindex $card 2]
+        }
+    }
+    set bench {}
+    set blocks {}
+    set included 0
+    foreach {number card} $cards {
+        if {$card eq {.include benches/wires.spice}} {
+            set included 1
+        }
+        if {[lindex $card 0] in {xclk xcore}} {
+            lappend blocks [lindex $card 0] [lindex $card 1]
+        }
+        if {[regexp {^(xclk|xcore|xwires|cw_\S+)$} [lindex $card 0]]} {
+            lappend bench [lmap word $card {expr {$word in $supplies ? "vdd" : $word}}]
+        }
+    }
+    set top {}
+    foreach {number card} [cards_of [file join $::root benches toplevel.spice]] {
+        lappend top $card
+    }
+    list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}] $blocks $included
+}
+
+proc power_edited {pattern replacement} {
+    set channel [open [file join $::root benches power.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line $pattern $text $replacement text]} {
+        error "benches/power.sp holds no line matching $pattern"
+    }
+    makeFile $text power_edited.sp
+}
+
+test stress-7.5 {the power bench holds the top level, each block on its own supply from vdd} -body {
+    power_top [file join $::root benches power.sp]
+} -result {3 1 {xclk vddclkgen xcore vddcore} 1}
+
+test stress-7.6 {a power bench card that differs from the top level fails} -body {
+    list [power_top [power_edited {^(xcore \S+ 0 trk bot) inp inn} {\1 inn inp}]] \
+        [power_top [power_edited {^xwires 0 trk bot} {xwires 0 bot trk}]]
+} -cleanup {
+    removeFile power_edited.sp
+} -result {{3 0 {xclk vddclkgen xcore vddcore} 1} {3 0 {xclk vddclkgen xcore vddcore} 1}}
+
+test stress-7.7 {a block supply not fed from vdd through 0 V fails} -body {
+    list [power_top [power_edited {^(vcore vdd vddcore) 0} {\1 1m}]] \
+        [power_top [power_edited {^vcore vdd} {vcore vddc}]] \
+        [power_top [power_edited {^xcore vddcore} {xcore vdd}]]
+} -cleanup {
+    removeFile power_edited.sp
+} -result {{3 0 {xclk vddclkgen xcore vddcore} 1} {3 0 {xclk vddclkgen xcore vddcore} 1} {3 1 {xclk vddclkgen xcore vdd} 1}}
+
+test stress-7.8 {a missing power bench fails} -body {
+    power_top [file join $::cases no_such.sp]
+} -returnCodes error -match glob -result {couldn't open *no_such.sp*}
+
 # device count against the schematic
 
 proc outer {{extra ""}} {

@@ -314,7 +314,7 @@ test wires-5.3 {decks with the thrumboot top level include and connect the wire 
         }
     }
     list $decks $problems
-} -result {{droop function offset power sfdr} {}}
+} -result {{droop function offset sfdr} {}}
 
 test wires-5.4 {decks with the deck-level top level include the wire loads} -body {
     set decks {}

@@ -28,7 +28,9 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/clkgen.tcl </dev/null
 	test -s build/layout/core.gds
+	test -s build/layout/clkgen.gds
 
 # LU.b and wide-metal spacing on the built core
 rules: layout

@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] draw.tcl]
 namespace eval clkgen {
     namespace path ::draw
 
-    # each slot is a p device and an n device on one centre, "-" where the row
-    # is empty; fields are name w l drain gate source, then how drain and
+    # Each slot is a p device and an n device on one centre, "-" where the row
+    # is empty. The fields are name w l drain gate source, then how drain and
     # source leave: ch to a channel track, rail to the row's tie strip, join to
-    # the facing terminal of the next device in the row
+    # the facing terminal of the next device in the row.
     # The lower pair has its n row at the bottom and holds the input gate, the
     # sampling delay, the trk driver and the track request, the upper pair has
     # its n row at the top and holds the bot guard delay, the bot window and the
@@ -95,34 +95,30 @@ namespace eval clkgen {
     # where a column falling from the upper row and one rising from the lower
     # row share an x, the falling one must end on the higher track
     variable lower_tracks {
-        {clk gate trkd xreq_mid}
-        {en d1a req xreq_low}
-        {gaten trk}
-        {xgate_mid gate_late}
-        {reqn bot}
+        {clk gate req xreq_mid}
+        {en d1a trkd xreq_low}
+        {gaten gate_late bot}
+        {xgate_mid trk}
+        {reqn}
     }
 
     variable upper_tracks {
-        {gaten xbot_mid}
+        {gaten xbot_mid bot}
         {d2a xbot_low window}
-        {trk_late bot}
-        {botx}
+        {trk_late}
         {trk}
+        {botx}
     }
 
     variable track_pitch 0.6
     variable track_margin 0.5
     variable slot_gap 0.3
 
-    # channel columns 0.42 um from the gate column, and further out on the
-    # devices whose gate or drain is trk or bot or feeds their drivers, because
-    # a column pair at minimum space couples about 0.2 fF/um
-    variable column_offset 0.42
-    variable wide_offset 0.75
-    variable wide {
-        xreq_xpb xreq_xnb xreq_xpc xreq_xnc xtrkbuf2_xp xtrkbuf2_xn xd2a_xp xd2a_xn
-        xbot_xpb xbot_xnb xbotbuf1_xp xbotbuf1_xn xbotbuf2_xp xbotbuf2_xn
-    }
+    # Channel columns stand 0.55 um clear of the gate column, because a column
+    # pair at minimum space couples about 0.2 fF/um, and with it the gate
+    # outputs were kicked 60 to 75 mV past the rails at slow.
+    variable column_offset 0.75
+    variable gate_jog 0.55
 
     # columns left of the rows: vss joins both tie strips, clk and en come up
     # from their pads, gaten goes up to the upper channel
@@ -218,35 +214,64 @@ proc clkgen::generate {row spec facing} {
     return $name
 }
 
-proc clkgen::offset {name} {
-    variable column_offset
-    variable wide_offset
-    variable wide
-    return [expr {$name in $wide ? $wide_offset : $column_offset}]
+# side of a device's channel terminal, -1 or 1 from its centre, where it has
+# exactly one, else 0
+proc clkgen::lone_side {name} {
+    variable devices
+    set geometry [dict get $devices $name]
+    lassign [dict get $geometry spec] name w l drain gate source droute sroute
+    if {($droute eq "ch") == ($sroute eq "ch")} {
+        return 0
+    }
+    set half [expr {[dict get $geometry width]/2.0}]
+    set terminal [expr {$droute eq "ch" ? "D" : "S"}]
+    return [expr {[lindex [dict get $geometry $terminal] 0] > $half ? 1 : -1}]
+}
+
+# the gate columns of a slot step away from the lone channel terminals, where
+# every device of the slot has one on the same side
+proc clkgen::set_jogs {p n} {
+    variable devices
+    set names {}
+    foreach spec [list $p $n] {
+        if {$spec ne "-"} {
+            lappend names [lindex $spec 0]
+        }
+    }
+    set sides [lsort -unique [lmap name $names {lone_side $name}]]
+    set jog [expr {[llength $sides] == 1 ? -[lindex $sides 0] : 0}]
+    foreach name $names {
+        dict set devices $name jog $jog
+    }
 }
 
 # left and right reach of a device from its centre
 proc clkgen::reach {name} {
     variable devices
+    variable column_offset
+    variable gate_jog
     set geometry [dict get $devices $name]
     set half [expr {[dict get $geometry width]/2.0}]
     set diffusion [expr {[dict get $geometry row] eq "p" ? $half - 0.31 : $half}]
     lassign [dict get $geometry spec] name w l drain gate source droute sroute
-    set reaches {}
+    set left $diffusion
+    set right $diffusion
     foreach terminal {D S} route [list $droute $sroute] {
-        set offset [expr {abs([lindex [dict get $geometry $terminal] 0] - $half)}]
+        set x [expr {[lindex [dict get $geometry $terminal] 0] - $half}]
         if {$route eq "ch"} {
-            lappend reaches [expr {max($diffusion, max($offset, [offset $name]) + 0.1)}]
+            set reach [expr {max($diffusion, max(abs($x), $column_offset) + 0.1)}]
+        } elseif {[dict get $geometry jog] != 0} {
+            set reach [expr {max($diffusion, $gate_jog + 0.1)}]
         } else {
-            lappend reaches $diffusion
+            continue
+        }
+        if {$x < 0} {
+            set left $reach
+        } else {
+            set right $reach
         }
     }
-    # reaches are drain first, so swap them when the drain is on the right
-    lassign $reaches drain_reach source_reach
-    if {[lindex [dict get $geometry D] 0] > $half} {
-        return [list $source_reach $drain_reach]
-    }
-    return [list $drain_reach $source_reach]
+    return [list $left $right]
 }
 
 # x centres of the slots of a pair, from x
@@ -255,6 +280,7 @@ proc clkgen::place_slots {pair x} {
     set centres {}
     set first 1
     foreach {p n} $pair {
+        set_jogs $p $n
         set left 0
         set right 0
         foreach spec [list $p $n] {
@@ -338,12 +364,15 @@ proc clkgen::column {channel net x from} {
 # terminals to the row's strip, a gate on the other rail across the channel
 proc clkgen::wire {name channel facing rail_y rail_net far_y far_net} {
     variable devices
+    variable column_offset
+    variable gate_jog
     set geometry [dict get $devices $name]
     lassign [dict get $geometry spec] name w l drain gate source droute sroute
     set centre [dict get $geometry centre]
     set toward [expr {$facing eq "up" ? 1 : -1}]
 
-    # gate: Metal1 out of the contact to a via, then a column
+    # gate: Metal1 out of the contact to a via, then a column, which steps
+    # away from a lone channel terminal on Metal2
     lassign [terminal $name G] gx gy
     set vy [expr {$gy + $toward*0.2}]
     rect m1 [expr {$gx - 0.1}] $gy [expr {$gx + 0.1}] [expr {$vy + $toward*0.15}] $gate
@@ -354,7 +383,9 @@ proc clkgen::wire {name channel facing rail_y rail_net far_y far_net} {
     } elseif {$gate eq $rail_net} {
         error "$name has its gate on its own rail"
     } else {
-        column $channel $gate $gx [expr {$vy - $toward*0.15}]
+        set cx [expr {$gx + [dict get $geometry jog]*$gate_jog}]
+        rect m2 $gx [expr {$vy - 0.15}] $cx [expr {$vy + 0.15}] $gate
+        column $channel $gate $cx [expr {$vy - $toward*0.15}]
     }
 
     set pad [expr {max(0.145, ($w - 0.27)/2.0)}]
@@ -369,7 +400,7 @@ proc clkgen::wire {name channel facing rail_y rail_net far_y far_net} {
             }
             ch {
                 set side [expr {$tx < $centre ? -1 : 1}]
-                set x [expr {$centre + $side*max(abs($tx - $centre), [offset $name])}]
+                set x [expr {$centre + $side*max(abs($tx - $centre), $column_offset)}]
                 rect m2 [expr {$tx - 0.1}] [expr {$ty - $pad}] [expr {$tx + 0.1}] [expr {$ty + $pad}] $net
                 rect m2 $tx [expr {$ty - 0.145}] $x [expr {$ty + 0.145}] $net
                 column $channel $net $x [expr {$ty - $toward*0.145}]

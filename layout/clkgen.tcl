@@ -384,7 +384,9 @@ proc clkgen::wire {name channel facing rail_y rail_net far_y far_net} {
         error "$name has its gate on its own rail"
     } else {
         set cx [expr {$gx + [dict get $geometry jog]*$gate_jog}]
-        rect m2 $gx [expr {$vy - 0.15}] $cx [expr {$vy + 0.15}] $gate
+        if {$cx != $gx} {
+            rect m2 $gx [expr {$vy - 0.15}] $cx [expr {$vy + 0.15}] $gate
+        }
         column $channel $gate $cx [expr {$vy - $toward*0.15}]
     }
 

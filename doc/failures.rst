@@ -78,6 +78,15 @@ Column beside the input gate
 Power at the fast corner
    The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. The design as built reads 0.094 uW at slow, 0.131 uW at tt and 0.247 uW at fast (power bench, extracted core), so the target is missed at fast and stands in signoff/pending.
 
+Drawn clock generator
+---------------------
+
+bot edge paced by its wiring
+   The first drawn clkgen raised bot in 1.08 ns at slow against the 1 ns edge row, and trk in 0.96 ns (clkgen bench, extracted clkgen and core). bot carried 7.4 fF of wiring inside the cell, because the track request sat in the middle of its row and bot ran about 15 um along the lower channel, with the trk and bot risers 0.42 um apart. The track request now sits at the right end under the bot driver, the bot pin rises straight from its driver's drain, and the risers are 1.4 um apart. bot wiring fell to 3.7 fF and the edge at slow to 0.94 ns.
+
+Gate columns coupled to their outputs
+   The stress bench read 76.3 mV over vdd at slow with the first drawn clkgen, against 50 mV. Gate and output columns sat 0.22 um apart (about 0.2 fF/um), and gate_late ran beside reqn on adjacent tracks for about 8 um, so at the sampling edge with en falling reqn went 76 mV below vss and gate, window and trkd 60 to 65 mV past the rails. A run with every net-to-net coupling of the cell halved brought all of them under 46 mV. Channel columns now stand 0.75 um from the gate column, gate columns step 0.55 um away from a lone output, and the tracks were reassigned. The stress bench reads 45.7 mV at slow, and the cell grew from 35.8 to 40.7 um wide.
+
 Benches
 -------
 

@@ -28,8 +28,10 @@ layout:
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/clkgen.tcl </dev/null
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/thrumboot.tcl </dev/null
 	test -s build/layout/core.gds
+	test -s build/layout/clkgen.gds
 	test -s build/layout/thrumboot.gds
 	test -s build/layout/thrumboot.lef
 

@@ -6,17 +6,18 @@ namespace eval macro {
     # core bottom to clkgen top, holding the trk run and its shield
     variable gap 3.0
     variable trk_height 1.0
-    variable shield_height 2.0
+    variable shield_height 2.4
 
     # spines left of both children: trk, then vss, then vdd outward
     variable spine_clearance 1.5
     variable spine_pitch 2.0
     variable supply_width 1.0
     variable phase_width 0.4
-    variable bot_width 0.3
 
-    # child bbox to the macro edge at the top and bottom pins
+    # child bbox to the macro edge at the top and bottom pins, and the least
+    # pitch of the pins on the bottom edge
     variable margin 1.0
+    variable pin_pitch 6.0
 
     # a pad of the interface must lie this close to its edge of the child
     variable edge_tolerance 1.0
@@ -32,6 +33,11 @@ proc macro::pin_box {pins name dx dy} {
     }
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
         [metal_level $layer]]
+}
+
+proc macro::width {box} {
+    lassign $box x0 y0 x1 y1
+    return [expr {$x1 - $x0}]
 }
 
 proc macro::centre {box} {
@@ -125,8 +131,8 @@ proc macro::draw {} {
     variable spine_pitch
     variable supply_width
     variable phase_width
-    variable bot_width
     variable margin
+    variable pin_pitch
 
     set core [cell_pins core {vdd vss trk bot inp inn outp outn}]
     set clkgen [cell_pins clkgen {vdd vss en clk trk bot}]
@@ -159,8 +165,8 @@ proc macro::draw {} {
     set core_bot [pin_box $core bot 0 0]
     set clk_bot [pin_box $clkgen bot $dx $dy]
     lassign [centre $clk_bot] x clk_bot_y
-    lassign [centre $core_bot] core_bot_x core_bot_y
-    vwire m2 $x $clk_bot_y $core_bot_y $bot_width
+    set core_bot_y [lindex [centre $core_bot] 1]
+    vwire m2 $x $clk_bot_y $core_bot_y [expr {min([width $clk_bot], [width $core_bot])}]
 
     # trk out of the core's row, down the inner spine, along the gap and into clkgen
     lassign [pin_box $core trk 0 0] x0 y0 x1 y1
@@ -169,17 +175,20 @@ proc macro::draw {} {
     via2 $trk_x $row_y
     vwire m2 $trk_x $trk_y $row_y $phase_width
     via2 $trk_x $trk_y
-    lassign [centre [pin_box $clkgen trk $dx $dy]] pad_x pad_y
+    set pad [pin_box $clkgen trk $dx $dy]
+    lassign [centre $pad] pad_x pad_y
     hwire m3 $trk_y [expr {$trk_x - 0.2}] [expr {$pad_x + 0.2}] $phase_width
     via2 $pad_x $trk_y
-    vwire m2 $pad_x $pad_y $trk_y $phase_width
+    vwire m2 $pad_x $pad_y $trk_y [width $pad]
 
     # vss shield between the trk run and the hold array
     hwire m3 $shield_y [expr {$vss_x - 0.5}] [expr {$pad_x + 1.0}] $phase_width
 
-    # supplies: rows out of both children to their spines, spines to the bottom edge
+    # supplies: rows out of both children to their spines
+    set bottom_wires {}
     foreach {net x} [list vss $vss_x vdd $vdd_x] {
         set half [expr {$supply_width/2.0}]
+        set ends {}
         foreach {pins dx_child dy_child} [list $core 0 0 $clkgen $dx $dy] {
             lassign [pin_box $pins $net $dx_child $dy_child] x0 y0 x1 y1
             set y [expr {($y0 + $y1)/2.0}]
@@ -187,18 +196,39 @@ proc macro::draw {} {
             via2 $x $y [expr {min($supply_width, $y1 - $y0 + 0.1)}]
             lappend ends $y
         }
-        set reach [tcl::mathfunc::max {*}$ends]
-        unset ends
         if {$net eq "vss"} {
             via2 $x $shield_y
         }
-        vwire m2 $x $bottom [expr {$reach + 0.3}] $supply_width
+        lappend bottom_wires [list $net $x [expr {[tcl::mathfunc::max {*}$ends] + 0.3}] $supply_width]
+    }
+    foreach net {clk en} {
+        lassign [pin_box $clkgen $net $dx $dy] x0 y0 x1 y1
+        lappend bottom_wires [list $net [expr {($x0 + $x1)/2.0}] [expr {($y0 + $y1)/2.0}] [expr {$x1 - $x0}]]
     }
 
-    # clk and en straight down to the bottom edge
-    foreach net {clk en} {
-        lassign [centre [pin_box $clkgen $net $dx $dy]] x y
-        vwire m2 $x $bottom $y $bot_width
+    # supply spines and the clkgen inputs down to the bottom edge, left to right,
+    # each stepped right where it would come closer than the pin pitch to the last
+    set jog_y [expr {$clk_y0 - $margin/2.0}]
+    set previous ""
+    foreach wire [lsort -real -index 1 $bottom_wires] {
+        lassign $wire net x y width
+        set pin_x $x
+        if {$previous ne ""} {
+            lassign $previous previous_net previous_x previous_pin previous_width
+            if {$previous_pin > $previous_x && $x < $previous_pin + ($width + $previous_width)/2.0 + 0.3} {
+                error "$net comes down at [format %.3f $x] um, under the step of $previous_net"
+            }
+            set pin_x [expr {max($x, $previous_pin + $pin_pitch)}]
+        }
+        if {$pin_x == $x} {
+            vwire m2 $x $bottom $y $width
+        } else {
+            vwire m2 $x [expr {$jog_y - $width/2.0}] $y $width
+            hwire m2 $jog_y [expr {$x - $width/2.0}] [expr {$pin_x + $width/2.0}] $width
+            vwire m2 $pin_x $bottom [expr {$jog_y + $width/2.0}] $width
+        }
+        dict set bottom_pins $net [list $pin_x $width]
+        set previous [list $net $x $pin_x $width]
     }
 
     # inputs on Metal4 and outputs on TopMetal2 straight up to the top edge
@@ -208,12 +238,11 @@ proc macro::draw {} {
     }
 
     # ports in the order of the schematic
-    set half [expr {$supply_width/2.0}]
-    edge_pin vdd m2 [expr {$vdd_x - $half}] $bottom [expr {$vdd_x + $half}] [expr {$bottom + 1.0}] inout power
-    edge_pin vss m2 [expr {$vss_x - $half}] $bottom [expr {$vss_x + $half}] [expr {$bottom + 1.0}] inout ground
-    foreach net {en clk} {
-        lassign [centre [pin_box $clkgen $net $dx $dy]] x
-        edge_pin $net m2 [expr {$x - 0.2}] $bottom [expr {$x + 0.2}] [expr {$bottom + 0.6}] input signal
+    foreach {net direction use} {vdd inout power vss inout ground en input signal clk input signal} {
+        lassign [dict get $bottom_pins $net] x width
+        set height [expr {max(0.6, $width)}]
+        edge_pin $net m2 [expr {$x - $width/2.0}] $bottom [expr {$x + $width/2.0}] [expr {$bottom + $height}] \
+            $direction $use
     }
     foreach {net direction} {inp input inn input outp output outn output} {
         lassign [pin_box $core $net 0 0] x0 y0 x1 y1 level

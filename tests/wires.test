@@ -280,14 +280,36 @@ test wires-5.2 {benches/wires.spice says in its first line how it was made} -bod
         || [string match "* hand-written estimates *" $first]}
 } -result 1
 
-# every plain deck around ip/thrumboot.spice loads its nets with the wires,
-# inner ones through the flattened names
+# decks of the configurations that sign off the drawn macro, whose extracted
+# netlist carries the top level's own wiring
+proc macro_decks {} {
+    set decks {}
+    foreach path [glob -directory [file join $::root signoff] *.toml] {
+        set text [text_of $path]
+        if {![regexp {\[\[cell\]\]\s*name\s*=\s*"thrumboot"} $text]} continue
+        foreach {match deck} [regexp -all -inline -line {^\s*deck\s*=\s*"([^"]+)"} $text] {
+            lappend decks [file join $::root $deck]
+        }
+    }
+    return $decks
+}
+
+test wires-5.2a {the macro's bench is the one deck that simulates the drawn macro, with no estimate on top} -body {
+    lmap path [macro_decks] {
+        list [file tail $path] [regexp {wires\.spice|toplevel_wires} [text_of $path]]
+    }
+} -result {{macro.sp 0}}
+
+# every other plain deck around ip/thrumboot.spice loads its nets with the
+# wires, inner ones through the flattened names
 test wires-5.3 {decks with the thrumboot top level include and connect the wire loads} -body {
     set ports [lrange [lindex [cards_of [file join $::root benches wires.spice]] 0] 2 end]
     set top [wires::instances [file join $::root ip thrumboot.spice] thrumboot]
     set decks {}
     set problems {}
+    set macro [macro_decks]
     foreach path [lsort [glob -directory [file join $::root benches] *.sp]] {
+        if {$path in $macro} continue
         set cards [cards_of $path]
         set dut [lsearch -inline -index end -exact $cards thrumboot]
         if {$dut eq ""} continue

@@ -129,22 +129,7 @@ namespace eval clkgen {
     variable gaten_column 2.2
     variable rows_left 2.6
 
-    variable shapes {}
     variable devices {}
-}
-
-# drawing helpers: every routed shape is recorded with its net for the check
-
-proc clkgen::rect {layer x0 y0 x1 y1 net} {
-    variable shapes
-    set corners [draw::rect $layer $x0 $y0 $x1 $y1]
-    lappend shapes [list $layer $net {*}$corners]
-}
-
-proc clkgen::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1 $name
-    label $name c $layer
-    port make
 }
 
 # via1 or via2 centred on x y with the pads that core.tcl uses
@@ -456,63 +441,6 @@ proc clkgen::left_right {name} {
     return [list {*}$source_entry {*}$drain_entry]
 }
 
-# shapes closer than the metal space: different nets, or pieces of one net
-# that neither touch nor meet in a third shape
-proc clkgen::check {} {
-    variable shapes
-    set count [llength $shapes]
-    set faults {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] layer net x0 y0 x1 y1
-        set space [expr {$layer eq "m1" ? 0.179 : 0.209}]
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] other_layer other_net u0 v0 u1 v1
-            if {$other_layer ne $layer} {
-                continue
-            }
-            set dx [expr {max(0.0, max($x0, $u0) - min($x1, $u1))}]
-            set dy [expr {max(0.0, max($y0, $v0) - min($y1, $v1))}]
-            set distance [expr {hypot($dx, $dy)}]
-            if {$distance >= $space} {
-                continue
-            }
-            if {$other_net eq $net} {
-                if {$distance < 0.001 || [joined $i $j]} {
-                    continue
-                }
-            }
-            lappend faults "$layer $net ($x0 $y0 $x1 $y1) and $other_net ($u0 $v0 $u1 $v1)"
-        }
-    }
-    if {[llength $faults] > 0} {
-        error "[llength $faults] wiring conflicts:\n[join $faults \n]"
-    }
-}
-
-proc clkgen::joined {i j} {
-    variable shapes
-    lassign [lindex $shapes $i] layer net
-    set first [lrange [lindex $shapes $i] 2 end]
-    set second [lrange [lindex $shapes $j] 2 end]
-    foreach shape $shapes {
-        if {[lindex $shape 0] ne $layer || [lindex $shape 1] ne $net} {
-            continue
-        }
-        lassign [lrange $shape 2 end] x0 y0 x1 y1
-        set touches 0
-        foreach other [list $first $second] {
-            lassign $other u0 v0 u1 v1
-            if {$u0 <= $x1 && $x0 <= $u1 && $v0 <= $y1 && $y0 <= $v1} {
-                incr touches
-            }
-        }
-        if {$touches == 2} {
-            return 1
-        }
-    }
-    return 0
-}
-
 proc clkgen::draw {} {
     variable lower_pair
     variable upper_pair
@@ -527,7 +455,6 @@ proc clkgen::draw {} {
     variable en_column
     variable gaten_column
     variable devices [dict create]
-    variable shapes {}
     variable columns [dict create]
     variable tracks [dict create]
 
@@ -616,10 +543,10 @@ proc clkgen::draw {} {
 
     # ties
     foreach y [list $lower_strip $upper_strip] {
-        lappend shapes [list m1 vss {*}[tie 0.2 [expr {$y - 0.08}] $cell_right [expr {$y + 0.08}]]]
+        lappend draw::shapes [list m1 vss {*}[tie 0.2 [expr {$y - 0.08}] $cell_right [expr {$y + 0.08}]]]
     }
     draw::rect nwell $well_left $edge(lower,p) $well_right $edge(upper,p)
-    lappend shapes [list m1 vdd {*}[well_tie [expr {$well_left + 0.45}] [expr {$well_tie_y - 0.08}] \
+    lappend draw::shapes [list m1 vdd {*}[well_tie [expr {$well_left + 0.45}] [expr {$well_tie_y - 0.08}] \
         [expr {$well_right - 0.45}] [expr {$well_tie_y + 0.08}]]]
 
     # supplies at the left edge
@@ -669,7 +596,7 @@ proc clkgen::draw {} {
             [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}] $net
     }
 
-    check
+    draw::check clkgen {m1 m2 m3 m4 m5 m6 m7} {m1 m2 m3 m4 m5 m6 m7}
 }
 
 if {[catch {

@@ -105,25 +105,7 @@ namespace eval bootswitch {
     variable vdd_column [expr {$cap_size + 3.6}]
     variable rows_left [expr {$cap_size + 4.3}]
 
-    variable shapes {}
     variable columns {}
-}
-
-# drawing helpers of the switch cell: every routed shape is recorded with its
-# net for the spacing check
-
-proc bootswitch::rect {layer x0 y0 x1 y1 {net ""}} {
-    variable shapes
-    set corners [draw::rect $layer $x0 $y0 $x1 $y1]
-    if {$net ne ""} {
-        lappend shapes [list $layer $net {*}$corners]
-    }
-}
-
-proc bootswitch::pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1 $name
-    label $name c $layer
-    port make
 }
 
 # one via from metal level to level + 1, centred on x y
@@ -398,75 +380,11 @@ proc bootswitch::wire_row {placed facing rail_y rail_net} {
 
 # tie strips along a row
 proc bootswitch::tie {x0 x1 y} {
-    variable shapes
-    lappend shapes [list m1 vss {*}[draw::tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
+    lappend draw::shapes [list m1 vss {*}[draw::tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
 }
 
 proc bootswitch::well_tie {x0 x1 y net} {
-    variable shapes
-    lappend shapes [list m1 $net {*}[draw::well_tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
-}
-
-# whether one shape of the same net touches both
-proc bootswitch::joined {i j} {
-    variable shapes
-    lassign [lindex $shapes $i] layer net
-    set first [lrange [lindex $shapes $i] 2 end]
-    set second [lrange [lindex $shapes $j] 2 end]
-    foreach shape $shapes {
-        if {[lindex $shape 0] ne $layer || [lindex $shape 1] ne $net} {
-            continue
-        }
-        lassign [lrange $shape 2 end] x0 y0 x1 y1
-        set touches 0
-        foreach other [list $first $second] {
-            lassign $other u0 v0 u1 v1
-            if {$u0 <= $x1 && $x0 <= $u1 && $v0 <= $y1 && $y0 <= $v1} {
-                incr touches
-            }
-        }
-        if {$touches == 2} {
-            return 1
-        }
-    }
-    return 0
-}
-
-# shapes closer than the metal space, on the layers the script routes:
-# different nets, or pieces of one net that do not touch
-proc bootswitch::check {} {
-    variable shapes
-    set count [llength $shapes]
-    set faults {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $shapes $i] layer net x0 y0 x1 y1
-        if {$layer ni {m2 m3 m4}} {
-            continue
-        }
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $shapes $j] other_layer other_net u0 v0 u1 v1
-            if {$other_layer ne $layer} {
-                continue
-            }
-            set dx [expr {max(0.0, max($x0, $u0) - min($x1, $u1))}]
-            set dy [expr {max(0.0, max($y0, $v0) - min($y1, $v1))}]
-            set distance [expr {hypot($dx, $dy)}]
-            if {$other_net eq $net} {
-                if {$layer ne "m2" || $distance < 0.001 || $distance >= 0.209} {
-                    continue
-                }
-                if {[joined $i $j]} {
-                    continue
-                }
-            } elseif {$distance >= 0.209} {
-                continue
-            }
-            lappend faults "$layer $net ($x0 $y0 $x1 $y1) and $other_net ($u0 $v0 $u1 $v1)"
-        }
-    }
-    if {[llength $faults] > 0} {
-        error "bootswitch: [llength $faults] wiring conflicts:\n[join $faults \n]"
-    }
+    lappend draw::shapes [list m1 $net {*}[draw::well_tie $x0 [expr {$y - 0.08}] $x1 [expr {$y + 0.08}]]]
 }
 
 proc bootswitch::draw {} {
@@ -481,7 +399,6 @@ proc bootswitch::draw {} {
     variable vdd_column
     variable rows_left
     variable gate_rail
-    variable shapes {}
     variable columns [dict create]
     variable right_edge
     variable pin_column ""
@@ -587,7 +504,7 @@ proc bootswitch::draw {} {
             [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.15}] $net
     }
 
-    check
+    draw::check bootswitch {m2 m3 m4} {m2}
     save bootswitch
     return
 }

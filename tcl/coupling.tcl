@@ -35,12 +35,7 @@ proc coupling::net {name} {
 # capacitors of one cell, or of the top level when the file holds no subcircuit,
 # with every net named in any card of that scope
 proc coupling::read_capacitors {path {cell core}} {
-    if {![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [stress::read_text $path netlist]
 
     set cell [string tolower $cell]
     set scope ""

@@ -181,20 +181,24 @@ proc stress::parse {text {source netlist}} {
     dict create subckts $subckts top $top globals $globals
 }
 
+# whole text of a file, or an error that names what it should have held
+proc stress::read_text {path what} {
+    if {![file readable $path]} {
+        error "cannot read $what $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc stress::read_netlists {paths} {
     set merged [dict create subckts {} top {} globals {}]
     if {[llength $paths] == 0} {
         error "no netlist files given"
     }
     foreach path $paths {
-        if {![file readable $path]} {
-            error "cannot read netlist $path"
-        }
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-
-        set netlist [parse $text $path]
+        set netlist [parse [read_text $path netlist] $path]
         if {[dict size [dict get $netlist subckts]] == 0 && [llength [dict get $netlist top]] == 0} {
             error "$path holds no subcircuit and no element"
         }

@@ -19,12 +19,7 @@ namespace eval wires {
 # ports of one cell and the capacitance that its capacitors attach to each net,
 # every capacitor counted once on each of its two nets
 proc wires::read_cell {path cell} {
-    if {![file readable $path]} {
-        error "cannot read netlist $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [stress::read_text $path netlist]
 
     set cell [string tolower $cell]
     set scope ""
@@ -122,12 +117,7 @@ proc wires::read_cell {path cell} {
 
 # subcircuit instances of the top cell in a schematic, each as name, cell and nets
 proc wires::instances {path cell} {
-    if {![file readable $path]} {
-        error "cannot read schematic $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [stress::read_text $path schematic]
 
     set cell [string tolower $cell]
     set scope ""

@@ -8,7 +8,7 @@ Design
 
 Each side is a bootstrapped switch after Abo and Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS pipeline analog-to-digital converter", IEEE Journal of Solid-State Circuits, 1999, section on the bootstrapped switch) with bottom-plate sampling. In track the gate of the main switch (sg13_lv_nmos, 1.5 um by 0.13 um) sits one charged bootstrap capacitor C_B above the input, so its gate-source voltage and with it Ron barely move with the signal. At the falling clk edge the bottom-plate switches open first and freeze the charge on the hold capacitors, so the sampling instant is set by a small grounded NMOS and not by the signal-dependent turn-off of the main switch. About 2 ns later the bootstrapped gates fall and the switches open. In hold C_B is recharged from vdd, and the top plates drive the comparator.
 
-The hold capacitors are four 0.4 pF cap_cmim units a side in a 2 by 4 common-centroid array, each unit its own instance. The clock generator (clkgen) makes the track phase trk, its inverse trkb and the bottom-plate phase bot from clk and en, with break-before-make order between trk and bot. The sampling core (both switches, the bottom-plate switches and the array) is drawn in Magic and signed off on its extracted layout, and clkgen is a schematic with estimated wire loads.
+The hold capacitors are four 0.4 pF cap_cmim units a side in a 2 by 4 common-centroid array, each unit its own instance. The clock generator (clkgen) makes the track phase trk and the bottom-plate phase bot from clk and en, with break-before-make order between them. The sampling core (both switches, the bottom-plate switches and the array), clkgen and the thrumboot macro that joins them are drawn in Magic, and every row is signed off with clkgen and the core extracted.
 
 Changes from the published circuit
 -----------------------------------
@@ -58,7 +58,7 @@ Ports
 Timing
 ------
 
-clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot is high, and bot can fall only while trk is high. The guard times below are measured on the clkgen bench (the clkgen schematic loaded by the extracted core and the top level's wires) by ``signoff run signoff/thrumboot.toml``, mid-swing to mid-swing.
+clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot is high, and bot can fall only while trk is high. The guard times below are measured on the clkgen bench (the extracted clkgen loaded by the extracted core and the top level's wiring) in the CI run at commit a12c345, mid-swing to mid-swing, the sampling guard by ``signoff run signoff/clkgen.toml`` and the rest by ``signoff run signoff/thrumboot.toml``. clk falling to bot falling, the aperture delay, is t_bot in the model's tables below.
 
 .. list-table::
    :header-rows: 1
@@ -70,24 +70,24 @@ clk high is track. At the falling clk edge bot falls first and floats the lower 
      - fast
    * - bot falling to trk falling (ns)
      - 1 to 10
-     - 2.14
-     - 3.10
-     - 1.56
+     - 2.72
+     - 3.95
+     - 1.96
    * - trk falling to bot rising (ns)
      - at least 2
-     - 4.08
-     - 6.41
-     - 2.88
-   * - slowest 10-90% edge of trk, trkb, bot (ns)
+     - 5.95
+     - 9.22
+     - 4.23
+   * - slowest 10-90% edge of trk and bot (ns)
      - under 1
-     - 0.62
-     - 0.79
-     - 0.51
+     - 0.73
+     - 0.92
+     - 0.59
 
 Performance
 -----------
 
-The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/run`` on a clean clone at commit e65541d, on the extracted core with clkgen as a schematic, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power --corner slow,fast`` on the same netlist, because the row is stated at tt. Every figure here is from the extracted core unless the source column says otherwise.
+The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/run`` on a clean clone at commit a12c345, with clkgen and the core extracted and the top level's wiring from benches/wires.spice, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power`` at each corner at commit 6827d1b, whose layouts are those of a12c345, because the row is stated at tt. Every figure here is from the extracted blocks unless the source column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -101,26 +101,26 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
    * - held error against the input (LSB)
      - at most 1
      - 0.434
-     - 0.375
-     - 0.504
+     - 0.376
+     - 0.507
      - extracted, function bench
    * - SFDR at 61/128 fs, full scale (dBc)
      - at least 68 (74 at tt, stretch)
-     - 89.2
-     - 89.6
-     - 89.3
+     - 89.0
+     - 89.4
+     - 89.4
      - extracted, sfdr bench
    * - sampled noise, differential (uV rms, 85 C)
      - at most 120
-     - 79.1
+     - 79.2
      - 74.6
      - 83.3
      - extracted, noise bench (an estimate from .noise)
    * - offset, mean - 3 sigma to mean + 3 sigma of 30 draws (mV)
      - at most 1.5, mean + 3 sigma
-     - -0.083 to 0.078
-     - -0.065 to 0.060
-     - -0.092 to 0.083
+     - -0.078 to 0.083
+     - -0.066 to 0.073
+     - -0.080 to 0.078
      - extracted, offset bench
    * - droop over a 2 us hold, +FS held, -FS input (mV)
      - at most 1.5 at fast
@@ -130,27 +130,39 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
      - extracted, droop bench
    * - largest device voltage above VDD (mV)
      - at most 50
-     - 38.5
-     - 44.9
-     - 30.0
+     - 33.9
+     - 45.4
+     - 39.8
      - extracted, stress bench
    * - start-up error of the third sample (LSB)
      - at most 1
      - 0.0030
-     - 0.0036
+     - 0.0037
      - 0.0000
      - extracted, startup bench
    * - supply power at 250 kS/s, full-scale sine (uW)
      - at most 1 at tt
-     - 0.131
-     - 0.094
-     - 0.247
+     - 0.141
+     - 0.104
+     - 0.252
      - extracted, power bench
+   * - power of clkgen, of the core (uW)
+     -
+     - 0.078, 0.063
+     - 0.058, 0.045
+     - 0.129, 0.123
+     - extracted, power bench (each block on its own supply node)
+   * - held error of the whole macro (LSB)
+     - at most 1 (own row, signoff/macro.toml)
+     - 0.436
+     - 0.376
+     - 0.505
+     - extracted macro, macro bench, clk and en through 1 kohm
    * - model SFDR minus transistor SFDR, 128 points (dB)
      - at most 3 (slow and fast: own rows)
-     - 0.95
-     - 0.72
-     - 0.26
+     - 0.90
+     - 0.64
+     - 0.31
      - model against extracted, model bench
    * - model SNDR, 4096 points with kT/C noise (dB)
      - at least 70 at tt (stretch)
@@ -177,9 +189,9 @@ The extracted 128-point spectrum at tt (``make plots``, sfdr bench) is shown bel
 
 .. image:: spectrum_extracted.png
 
-The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.247 uW) and at slow (44.9 mV). doc/failures.rst records the three attempts for each.
+The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.252 uW) and at slow (45.4 mV). doc/failures.rst records the three attempts for each.
 
-``make crossings`` ran the shortest bench of each block at five crossings of the specification's ranges (runs/crossings.txt), and every row is met there. The tightest figures are a clkgen edge of 0.88 ns at ss, 1.08 V and 85 C, a gate drive of 0.863 V at ff, 1.08 V and 85 C, and 45.7 mV of stress with ss devices and bcs passives.
+``make crossings`` ran the shortest bench of each block at five crossings of the specification's ranges (runs/crossings.txt, at commit f2ce1f7, before clkgen was drawn), and every row was met there. It has not been repeated on the drawn clkgen. The tightest figures were a clkgen edge of 0.88 ns at ss, 1.08 V and 85 C, a gate drive of 0.863 V at ff, 1.08 V and 85 C, and 45.7 mV of stress with ss devices and bcs passives.
 
 Behavioural model
 -----------------
@@ -202,7 +214,7 @@ Ron is a quartic in v - v_center and the leakage a quadratic in held value and i
 
 where d is the side's level less the other side's. With the device on, u stays near tau_on. Turned off, u grows about linearly and the hold node moves as gain ln u, until u settles at tau_off.
 
-The model bench (benches/model.tcl) writes the parameter file at each corner from transient runs of the extracted core with clkgen and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine read just after the hold edge, the leakage from 2 us holds at five held values and three inputs, and the recovery from a run of held levels and step excursions in track, fitted by a simplex search on the drift over each hold. The figures below are from the model bench in the same CI run as the performance table.
+The model bench (benches/model.tcl) writes the parameter file at each corner from transient runs of the extracted core and clkgen with the top level's wiring and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine read just after the hold edge, the leakage from 2 us holds at five held values and three inputs, and the recovery from a run of held levels and step excursions in track, fitted by a simplex search on the drift over each hold. The figures below are from the model bench in the same CI run as the performance table.
 
 .. list-table::
    :header-rows: 1
@@ -212,55 +224,55 @@ The model bench (benches/model.tcl) writes the parameter file at each corner fro
      - slow
      - fast
    * - C_H per side, from the charge on a step (pF)
-     - 1.694
-     - 1.853
-     - 1.536
+     - 1.691
+     - 1.850
+     - 1.533
    * - clk falling to bot falling, t_bot (ns)
-     - 0.95
-     - 1.38
-     - 0.80
+     - 1.68
+     - 2.37
+     - 1.33
    * - Ron per side, bottom switch included, 0.2 to 1.0 V (ohm)
-     - 679.3 to 866.5
-     - 888.1 to 1281.1
-     - 643.1 to 750.5
+     - 683.4 to 873.3
+     - 896.2 to 1297.0
+     - 645.4 to 753.8
    * - pedestal per side, held minus input, over 0.2 to 1.0 V (uV)
-     - 470.8 to 1052.0
-     - 512.5 to 1017.1
-     - 285.5 to 961.1
+     - 445.7 to 1028.2
+     - 529.5 to 1035.6
+     - 362.9 to 1043.0
    * - droop rate span over every held value and input (uV/us)
      - 1.83
-     - 0.76
+     - 0.77
      - 22.4
    * - recovery tau_on, tau_off
-     - 20 ns, 6.07 us
+     - 20 ns, 6.21 us
      - 20 ns, 12.6 us
      - 20 ns, 0.50 us
    * - recovery centre, width, coupling
-     - -0.237 V, 28.3 mV, 11.3 /V
-     - -0.176 V, 26.7 mV, 13.1 /V
-     - -0.267 V, 37.8 mV, 8.8 /V
+     - -0.237 V, 28.3 mV, 11.4 /V
+     - -0.176 V, 26.7 mV, 13.0 /V
+     - -0.266 V, 37.9 mV, 8.8 /V
    * - recovery gain, fit rms (uV)
-     - 49.0, 1.17
-     - 34.6, 0.87
-     - 68.6, 0.59
+     - 48.8, 1.16
+     - 34.6, 0.93
+     - 68.8, 0.61
    * - model SFDR, 128 points at 61/128 fs, mid-hold, noise off (dBc)
-     - 88.26
-     - 88.91
-     - 89.51
+     - 88.13
+     - 88.76
+     - 89.67
    * - transistor SFDR, the same record (dBc)
-     - 89.21
-     - 89.63
-     - 89.25
+     - 89.03
+     - 89.40
+     - 89.36
    * - sfdr_delta_db (at most 3)
-     - 0.95
-     - 0.72
-     - 0.26
+     - 0.90
+     - 0.64
+     - 0.31
    * - model SNDR, 4096 points at 1951/4096 fs, noise on (dB)
      - 76.54
-     - 77.55
+     - 77.54
      - 76.24
 
-tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so only tau_off of the two time constants is resolved (doc/failures.rst). After a step of the held difference from 0.8 to -0.8 V at tt the transistors drift by 23.6, 7.7, 4.8, 3.6 and 2.9 uV/us over the next five holds and the model by 24.6, 6.4, 3.5, 2.4 and 2.0 uV/us.
+tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so only tau_off of the two time constants is resolved (doc/failures.rst). After a step of the held difference from 0.8 to -0.8 V at tt the transistors drift by 23.6, 7.7, 4.8, 3.6 and 2.9 uV/us over the next five holds and the model by 24.9, 6.3, 3.4, 2.4 and 1.9 uV/us.
 
 .. image:: ron.png
 
@@ -268,7 +280,7 @@ tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so o
 
 .. image:: droop.png
 
-runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on records at 1/128 fs and 61/128 fs strobed just after the hold edge and in mid-hold, with each new term of the model left out in turn. The static part is the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge. It is a third harmonic near -86.5 dBc at tt and fast, and fifth and seventh harmonics at slow, and the pedestal series carries it. The dynamic part is the recovery during hold. At 61/128 fs every sample flips the sign of the held difference, and by mid-hold the recovery cancels part of the static third harmonic at tt and fast and adds fifth to ninth harmonics, while at slow it lowers the SFDR by about 6 dB. Without the recovery term the model reads 86.4, 96.5 and 86.5 dBc at tt, slow and fast, and with the pedestal cut after its fourth term 87.8, 90.6 and 89.5 dBc.
+runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on records at 1/128 fs and 61/128 fs strobed just after the hold edge and in mid-hold, with each new term of the model left out in turn. The static part is the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge. It is a third harmonic near -86.5 dBc at tt and fast, and fifth and seventh harmonics at slow, and the pedestal series carries it. The dynamic part is the recovery during hold. At 61/128 fs every sample flips the sign of the held difference, and by mid-hold the recovery cancels part of the static third harmonic at tt and fast and adds fifth to ninth harmonics, while at slow it lowers the SFDR by about 6 dB. In the model bench of the CI run at commit a12c345, without the recovery term the model reads 86.7, 96.1 and 86.6 dBc at tt, slow and fast, and with the pedestal cut after its fourth term 87.7, 90.6 and 89.7 dBc.
 
 ``make spectrum`` runs the model bench at tt and prints the DFT of the model's 4096-point record with kT/C noise.
 
@@ -277,7 +289,7 @@ runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on record
 Planted faults
 --------------
 
-Four faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug. The figures are from the same CI run.
+Four faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug. The figures are from the same CI run, at commit a12c345.
 
 .. list-table::
    :header-rows: 1
@@ -285,20 +297,20 @@ Four faults are planted in copies of the project by ``signoff run``. Each is a p
    * - Fault
      - Caught by
      - Effect
-   * - late_bot: bot is driven by the late phase, so the main switch opens before the lower plates float
+   * - late_bot: bot is driven by the late phase, so the main switch opens before the lower plates float, in the schematic and the layout script (signoff/clkgen.toml)
      - clkgen_sampling_order
-     - bot falls 0.03, 0.04 and 0.05 ns after trk at tt, slow and fast
+     - bot falls 0.08, 0.12 and 0.08 ns after trk at tt, slow and fast
    * - short_input: xinput at minimum length in the schematic and the layout script, so the gate rises within a few nanoseconds of the track edge
      - stress, at slow
-     - 133.0 mV over vdd at slow (38.6 and 29.5 mV at tt and fast)
+     - 132.0 mV over vdd at slow (33.6 and 39.9 mV at tt and fast)
    * - no_protection: the gate pull-down's protection device removed, its drain joined to its source, in the schematic and the layout script
      - function (not stress, listed in signoff/pending)
-     - the clamp on mid then holds the gate at vdd, so the switch is never boosted: 110.5 LSB of held error at tt
+     - the clamp on mid then holds the gate at vdd, so the switch is never boosted: 110.5, 236.1 and 3.7 LSB of held error at tt, slow and fast
    * - moved_unit: one hold-capacitor unit wired to the other side in the layout (signoff/core.toml)
      - lvs
      - three units on outp and five on outn
 
-The late-bot fault turns bottom-plate sampling into top-plate sampling. The channel charge of the bootstrapped switch hardly depends on the signal and is mostly common to both sides, so the specification's rows still pass. The function bench with the fault read 0.53, 0.41 and 0.82 LSB at tt, slow and fast (0.44, 0.38 and 0.50 without it), and the offset bench was not run with the fault. The fault shows in the model's tables. The model bench at tt on the extracted core, as it stood before the recovery term and the pedestal series, read with tests/faults/late_bot.patch applied to a copy of the project:
+The late-bot fault turns bottom-plate sampling into top-plate sampling. The channel charge of the bootstrapped switch hardly depends on the signal and is mostly common to both sides, so the specification's rows still pass. With clkgen as a schematic, the function bench with the fault read 0.53, 0.41 and 0.82 LSB at tt, slow and fast (0.44, 0.38 and 0.50 without it), and the offset bench was not run with the fault. The fault shows in the model's tables. The model bench at tt on the extracted core, as it stood before the recovery term and the pedestal series, read with tests/faults/late_bot.patch applied to a copy of the project:
 
 .. list-table::
    :header-rows: 1
@@ -325,11 +337,90 @@ The late-bot fault turns bottom-plate sampling into top-plate sampling. The chan
 Layout
 ------
 
+.. image:: macro_layout.png
+
+The thrumboot macro is 190.42 um by 70.27 um (13374 um2 of layout, from the LVS run of ``signoff run signoff/macro.toml``). layout/thrumboot.tcl places the drawn core and clkgen, routes trk, bot, the supplies and the pins, and writes build/layout/thrumboot.gds and the LEF abstract build/layout/thrumboot.lef with Magic, every pin on its own net's metal and all other metal as obstruction, with a Metal5 obstruction over the lower plates of the hold capacitors. layout/render.py renders the image from the built GDS. The core sits at the top with clkgen 3 um below it, so bot rises straight from clkgen into the core on Metal2. trk leaves the core at its left end, runs down a Metal2 spine and along the gap into clkgen, with a vss shield 1 um beside it on the array's side. The inputs leave the core straight up on Metal4 and the hold nodes on TopMetal2, so the analog pins are on the top edge, above their own side of the array, and the supplies, clk and en are on the bottom edge. Positions are measured from the macro's lower-left corner, which is the LEF origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Layer
+     - Edge
+     - Position along the edge (um)
+   * - vdd
+     - inout, power
+     - Metal2
+     - bottom
+     - 0.00 to 1.00
+   * - vss
+     - inout, ground
+     - Metal2
+     - bottom
+     - 2.00 to 7.00
+   * - clk
+     - input
+     - Metal2
+     - bottom
+     - 69.56 to 69.86
+   * - en
+     - input
+     - Metal2
+     - bottom
+     - 75.56 to 75.86
+   * - inp
+     - input
+     - Metal4
+     - top
+     - 48.385 to 48.785
+   * - outp
+     - output
+     - TopMetal2
+     - top
+     - 58.46 to 60.46
+   * - outn
+     - output
+     - TopMetal2
+     - top
+     - 135.96 to 137.96
+   * - inn
+     - input
+     - Metal4
+     - top
+     - 147.635 to 148.035
+
+``make wires`` takes each top-level net's capacitance in the extracted macro less what the extracted core and clkgen attach to it, and writes it into benches/wires.spice, which every bench of signoff/thrumboot.toml adds beside the extracted blocks (macro.sp does not, because the extracted macro carries its own wiring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - trk
+     - bot
+     - clk
+     - en
+     - inp, inn
+     - outp
+     - outn
+   * - top-level wiring (fF)
+     - 6.01
+     - 0.25
+     - 0.16
+     - 0.59
+     - 1.94
+     - 0.60
+     - 1.01
+
+outn carries 0.4 fF more than outp because the core's outn pin sits 5 um lower, so its riser to the top edge is longer. The extracted macro carries the same couplings onto outp and outn from the switch nets, trk, bot and clk as the extracted core alone.
+
 .. image:: core_layout.png
 
-The sampling core is 184.2 um by 50.1 um (9237 um2, from the LVS run of ``signoff run signoff/core.toml``). layout/core.tcl draws it in Magic from the kit's device generators, and layout/render.py renders the image from the built GDS. The eight 0.4 pF hold-capacitor units sit in the centre as P N P N over N P N P, so that a left-right mirror maps every P unit onto an N unit. The bootswitch is drawn once and placed mirrored on each side, with C_B on its outer side and a vss shield on Metal5 and TopMetal1 between it and the array. The kit's DRC deck reports no error, LVS matches and extraction is capacitance only (245.5 fF of wiring). The coupling from the switch nets that fall after cut-off is 0.008 fF onto each hold node, against a budget of 0.3 fF.
+The sampling core is 184.2 um by 50.1 um (9237 um2). layout/core.tcl draws it in Magic from the kit's device generators. The eight 0.4 pF hold-capacitor units sit in the centre as P N P N over N P N P, so that a left-right mirror maps every P unit onto an N unit. The bootswitch is drawn once and placed mirrored on each side, with C_B on its outer side and a vss shield on Metal5 and TopMetal1 between it and the array. Extraction is capacitance only. The coupling from the switch nets that fall after cut-off is 0.008 fF onto each hold node, against a budget of 0.3 fF.
 
-layout/rules.py measures two of the kit's rules on the built core, and ``make test`` prints its figures. LU.b requires every part of an N+ area outside a well to lie within 20 um of a substrate tie. The wide-metal rules require 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um.
+clkgen is 40.6 um by 14.9 um (607 um2), drawn by layout/clkgen.tcl from the kit's generators as two row pairs of gates on Metal1 to Metal3, with the trk and bot pins on its top edge, clk and en on its bottom edge and the supplies at its left. The track request sits at the right end under the bot driver, so that bot rises straight from its driver, with 3.7 fF of wiring inside the cell, and trk carries 11.7 fF. Channel columns stand 0.75 um from the gate columns, because at minimum space their coupling kicked the gate nodes past the rails (doc/failures.rst). The layout scripts share their small drawing helpers and their spacing check in layout/draw.tcl. The kit's DRC deck reports no error on any of the three cells, and LVS matches each.
+
+layout/rules.py measures two of the kit's rules on each built cell, and ``make test`` prints its figures. LU.b requires every part of an N+ area outside a well to lie within 20 um of a substrate tie. The wide-metal rules require 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. The figures below are from the CI run at commit a12c345.
 
 .. list-table::
    :header-rows: 1
@@ -337,23 +428,42 @@ layout/rules.py measures two of the kit's rules on the built core, and ``make te
    * - Rule
      - Limit
      - Core
+     - clkgen
+     - Macro
    * - LU.b, farthest N+ point from a substrate tie
      - at most 20 um
      - 12.82 um
-   * - Metal1 wide, Metal2 wide
-     - at least 0.22, 0.24 um
+     - 1.50 um
+     - 12.82 um
+   * - Metal1 wide
+     - at least 0.22 um
      - no neighbour within 10 times the limit
+     - no wide line
+     - no neighbour within 10 times the limit
+   * - Metal2 wide
+     - at least 0.24 um
+     - no neighbour within 10 times the limit
+     - no wide line
+     - 1.00 um
    * - Metal3 wide
      - at least 0.24 um
+     - 0.70 um
+     - no neighbour within 10 times the limit
      - 0.70 um
    * - Metal4 wide
      - at least 0.24 um
      - 0.60 um
+     - no wide line
+     - 0.60 um
    * - Metal5 wide, and wide over 10 um
      - at least 0.24, 0.6 um
      - 1.00 um
+     - no wide line
+     - 1.00 um
    * - Metal1 to Metal4 over 10 um, TopMetal2
      - at least 0.6, 5 um
+     - no wide line
+     - no wide line
      - no wide line
 
 Open items
@@ -362,4 +472,4 @@ Open items
 signoff/pending lists what is not met, and CI prints it. ``signoff run signoff/thrumboot.toml`` ends SIGNOFF OPEN on its first item.
 
 - The no_protection fault aimed at the stress row, which the slip cannot fail in this design (doc/failures.rst). The same patch is caught by the function row.
-- Targets of the project's own: 0.2 uW at every corner (0.247 uW at fast) and 25 mV of device stress (44.9 mV at slow), each missed after three recorded attempts.
+- Targets of the project's own: 0.2 uW at every corner (0.252 uW at fast) and 25 mV of device stress (45.4 mV at slow), each missed after three recorded attempts.

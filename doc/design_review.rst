@@ -51,7 +51,7 @@ The plan was reviewed before design work, from the specification, the locked lim
      - An en runt near a clk edge can raise trk while bot is low, and a trk/trkb overlap drains C_B through the charger.
      - Minor
      - trk's rising path is gated by bot, bot falls only while trk is high, and trk and trkb break before make. The charger is gated by the main switch gate, so it is off whenever the gate is up.
-     - clkgen block bench (order_ok), stress bench (en edges within 1 ns of both clk edges).
+     - clkgen block bench (order_ok), stress bench (en edges within 1 ns of both clk edges). trkb, which no block used, and its break-before-make were removed before clkgen was drawn (R25), and order_ok now judges trk against bot alone.
    * - R9
      - Budgets used nominal capacitors, so noise and droop budgets were exceeded at bcs.
      - Minor
@@ -118,7 +118,7 @@ The landed first cut was then read as netlists and waveforms and run outside its
      - LVS refuses ideal capacitors, so schematic-only runs lose the estimated wire loads once they leave the drawn blocks.
      - Minor
      - benches/wireloads.spice holds them for schematic-only runs. Every figure names the netlist it came from.
-     - bootswitch bench, whose wire loads are now the extracted cell's.
+     - bootswitch bench, whose wire loads are now the extracted cell's. The top level's wiring, which left ip/thrumboot.spice when the macro was drawn, is in benches/wires.spice, written by ``make wires`` from the extracted macro and checked by tests/wires.test.
    * - R20
      - Neither the extraction nor the device models carry the n-well capacitance on the top plate of C_B, so the gate drive at slow is optimistic.
      - Minor
@@ -140,7 +140,7 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The clkgen bench loaded trk with 12 fF and bot with 26 fF, while the drawn core presents about 48 fF and 32 fF. With that load the slowest edge at slow read 1.09 ns against the 1 ns row.
      - Serious
      - The clkgen bench loads its phases with the core, instantiated at deck level so that signoff substitutes the extracted core, and clkgen's drivers are sized for that load.
-     - clkgen rows at every corner (benches/clkgen.sp, which now instantiates clkgen and the core with the top level's wire loads and the comparator fixture) and at the crossings (runs/crossings.txt). The extracted core puts 36.5 fF of wiring on trk but only 2.4 fF on bot, so the 1.09 ns read with a fixed 32 fF on bot did not arise. Every edge met its row without resizing, and clkgen's drivers were left as they were.
+     - clkgen rows at every corner (benches/clkgen.sp, which now instantiates clkgen and the core with the top level's wire loads and the comparator fixture) and at the crossings (runs/crossings.txt). The extracted core puts 36.5 fF of wiring on trk but only 2.4 fF on bot, so the 1.09 ns read with a fixed 32 fF on bot did not arise, and clkgen's drivers were left as they were. With clkgen drawn and its wiring extracted, the slowest edge reads 0.92 ns at slow (bot rising), after the first drawn cell missed at 1.08 ns (doc/failures.rst). The crossings have not been rerun on the drawn clkgen.
    * - R22
      - No planted slip reached the stress row. The no_protection patch holds the gate at vdd through the clamp on mid, so stress moves by under 1 mV.
      - Serious
@@ -155,17 +155,17 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - Once clkgen is drawn, the late_bot patch to the schematic alone no longer reaches the extracted clkgen that every row simulates, and the guard row passes.
      - Serious
      - The late_bot fault patches the clkgen layout script and the schematic together, with build = "make layout", in the configuration that holds the guard row.
-     - Open until clkgen is drawn. While clkgen is a schematic the patch reaches every run and the clkgen_sampling_order row catches it.
+     - The fault entry late_bot in signoff/clkgen.toml, whose patch changes layout/clkgen.tcl and ip/clkgen.spice together, with build = "make layout". On the drawn clkgen bot falls 0.08, 0.12 and 0.08 ns after trk at tt, slow and fast, and the clkgen_sampling_order row catches it.
    * - R25
      - A leaner clock generator cannot reach the 0.2 uW target at fast: driving trk and bot alone costs 35 nW, which leaves about 41 nW for the rest of clkgen against about 84 nW today, and each lever left had failed before.
      - Serious
      - The drawn clkgen keeps its circuit, less trkb, and is not aimed at the power target. The target stays open with its attempts.
-     - power bench at every corner, power-target in signoff/pending, doc/failures.rst (power at the fast corner).
+     - power bench at every corner, which prints clkgen's and the core's power apart: with trkb removed and clkgen drawn, clkgen draws 78, 58 and 129 nW at tt, slow and fast and the core 63, 45 and 123 nW. power-target in signoff/pending, doc/failures.rst (power at the fast corner).
    * - R26
      - The stress margin at slow is trk_n dipping through its coupling to trk at the sampling edge, and a faster trk fall for the real load adds an estimated 3 to 10 mV against 5.7 mV of margin.
      - Minor
      - Only the edge that misses its row is sped up, and the stress bench is rerun at slow and at ss, 1.08 V, 85 C.
-     - stress bench at every corner and at the crossings (runs/crossings.txt), including ss, 1.08 V, 85 C. Since clkgen was not resized, the trk edge did not change. The breakpoints through the clock edges did move the stress figures up by 1 to 3 mV, because the earlier ones were under-resolved (doc/failures.rst).
+     - stress bench at every corner and at the crossings (runs/crossings.txt), including ss, 1.08 V, 85 C. Since clkgen was not resized, the trk edge did not change. The breakpoints through the clock edges did move the stress figures up by 1 to 3 mV, because the earlier ones were under-resolved (doc/failures.rst). With clkgen drawn the stress bench reads 45.4 mV at slow and 39.8 mV at fast, both on clkgen devices in the enable case (xclk.x18 and xclk.x10 of the extracted netlist), and read 38.3 mV at ss, 1.08 V, 85 C before the top level's wiring came from the extracted macro.
    * - R27
      - A memory term keyed to the previous sample cannot carry the comparator fixture's recovery, which drifts 13.8, 6.4, 4.3, 3.4 and 2.8 uV/us over the five holds after one level change.
      - Minor

@@ -303,17 +303,19 @@ set grid
 set key outside right
 plot [join $plots {, }]"
 
-# layout
-set gds [file join $root build layout core.gds]
-if {![file readable $gds]} {
-    fail "cannot read $gds (make layout)"
-}
+# layouts of the core and the macro
 set python [expr {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne "" ? $env(PYTHON_EXE) : "python3"}]
-if {[catch {exec $python [file join $root layout render.py] $gds [file join $images core_layout.png] 2>@ stderr} message]} {
-    fail "layout/render.py: $message"
+foreach {cell image} {core core_layout thrumboot macro_layout} {
+    set gds [file join $root build layout $cell.gds]
+    if {![file readable $gds]} {
+        fail "cannot read $gds (make layout)"
+    }
+    if {[catch {exec $python [file join $root layout render.py] $gds [file join $images $image.png] 2>@ stderr} message]} {
+        fail "layout/render.py: $message"
+    }
 }
 
-foreach name {spectrum_extracted spectrum_model ron pedestal droop core_layout} {
+foreach name {spectrum_extracted spectrum_model ron pedestal droop core_layout macro_layout} {
     puts "plots: doc/$name.png"
 }
 puts [format "plots: extracted SFDR %.2f dBc, model SFDR %.2f dBc, SNDR %.2f dB, THD %.2f dB (4096 points)" \

@@ -11,10 +11,18 @@ set corners {
     ss_bcs       {process ss vdd 1.08 temp -20 res bcs cap bcs hbt wcs}
     ff_wcs       {process ff vdd 1.32 temp 85  res wcs cap wcs hbt bcs}
 }
-set benches {clkgen bootswitch function stress sfdr}
+# each bench with the configuration that holds its rows: clkgen's sampling
+# guard is judged in signoff/clkgen.toml, its other rows in signoff/thrumboot.toml
+set benches {
+    thrumboot clkgen
+    clkgen clkgen
+    thrumboot bootswitch
+    thrumboot function
+    thrumboot stress
+    thrumboot sfdr
+}
 set jobs 3
 set folder build/crossings
-set config $folder/crossings.toml
 set record runs/crossings.txt
 
 # ngspice lines that void a run: a stall, or an operating point that failed and
@@ -30,25 +38,28 @@ set trouble {
 set bench crossings
 source [file join $root benches script.tcl]
 
-# the configuration: the project's own with the crossings as extra corners
+# the configurations: the project's own with the crossings as extra corners
 file mkdir $folder
-set channel [open $config w]
-puts $channel "include = \"signoff/thrumboot.toml\""
-dict for {name corner} $corners {
-    puts $channel ""
-    puts $channel "\[\[corner\]\]"
-    puts $channel "name = \"$name\""
-    dict for {key value} $corner {
-        if {[string is double -strict $value]} {
-            puts $channel "$key = $value"
-        } else {
-            puts $channel "$key = \"$value\""
+foreach base [lsort -unique [lmap {base bench} $benches {set base}]] {
+    set config $folder/$base.toml
+    set channel [open $config w]
+    puts $channel "include = \"signoff/$base.toml\""
+    dict for {name corner} $corners {
+        puts $channel ""
+        puts $channel "\[\[corner\]\]"
+        puts $channel "name = \"$name\""
+        dict for {key value} $corner {
+            if {[string is double -strict $value]} {
+                puts $channel "$key = $value"
+            } else {
+                puts $channel "$key = \"$value\""
+            }
         }
     }
-}
-close $channel
-if {[catch {exec signoff validate $config 2>@1} message]} {
-    fail "$config does not validate: $message"
+    close $channel
+    if {[catch {exec signoff validate $config 2>@1} message]} {
+        fail "$config does not validate: $message"
+    }
 }
 
 # text after each [[table]] header of a configuration, up to the next header
@@ -75,26 +86,26 @@ foreach path [glob signoff/*.toml] {
 
 # run queue, at most $jobs at once
 set queue {}
-foreach bench $benches {
+foreach {base bench} $benches {
     foreach name [dict keys $corners] {
-        lappend queue [list $bench $name]
+        lappend queue [list $base $bench $name]
     }
 }
 set running 0
 set results [dict create]
 
 proc start {} {
-    global queue running jobs config folder
+    global queue running jobs folder
     while {$running < $jobs && [llength $queue] > 0} {
         set queue [lassign $queue job]
-        lassign $job bench corner
-        set command [list signoff sim $config $bench --corner $corner -j 1 --out $folder/$bench.$corner]
+        lassign $job base bench corner
+        set command [list signoff sim $folder/$base.toml $bench --corner $corner -j 1 --out $folder/$base.$bench.$corner]
         set channel [open |[concat $command {2>@1}] r]
         fconfigure $channel -blocking 0
         dict set ::results $job [dict create output "" started [clock seconds]]
         fileevent $channel readable [list collect $channel $job]
         incr running
-        puts "started $bench at $corner"
+        puts "started $bench ($base) at $corner"
     }
 }
 
@@ -118,8 +129,8 @@ proc collect {channel job} {
     dict set ::results $job status $status
     dict set ::results $job seconds [expr {[clock seconds] - [dict get $::results $job started]}]
     incr running -1
-    lassign $job bench corner
-    puts "finished $bench at $corner, exit $status"
+    lassign $job base bench corner
+    puts "finished $bench ($base) at $corner, exit $status"
     start
     if {$running == 0} {
         set ::done 1
@@ -145,7 +156,7 @@ vwait done
 set failures 0
 set netlists {}
 dict for {job result} $results {
-    lassign $job bench corner
+    lassign $job base bench corner
     set output [dict get $result output]
     set figures ""
     set rows {}
@@ -170,7 +181,7 @@ dict for {job result} $results {
     if {[llength $rows] == 0} {
         lappend problems "no row was judged"
     }
-    foreach log [logs $folder/$bench.$corner] {
+    foreach log [logs $folder/$base.$bench.$corner] {
         set channel [open $log]
         set text [read $channel]
         close $channel
@@ -215,11 +226,11 @@ dict for {name corner} $corners {
         [dict get $corner vdd] [dict get $corner temp] [dict get $corner res]/[dict get $corner cap] \
         [dict get $corner hbt]]
 }
-foreach bench $benches {
+foreach {base bench} $benches {
     puts $channel ""
-    puts $channel "== $bench"
+    puts $channel "== $bench (signoff/$base.toml)"
     dict for {name corner} $corners {
-        set result [dict get $results [list $bench $name]]
+        set result [dict get $results [list $base $bench $name]]
         set verdict [expr {[llength [dict get $result problems]] == 0 ? "pass" : "FAIL"}]
         puts $channel "$name: $verdict, [dict get $result seconds] s"
         puts $channel "  figures: [dict get $result figures]"

@@ -336,7 +336,7 @@ test wires-5.3 {decks with the thrumboot top level include and connect the wire 
         }
     }
     list $decks $problems
-} -result {{droop function offset sfdr} {}}
+} -result {{droop droop_1m function function_1m offset sfdr sfdr_1m} {}}
 
 test wires-5.4 {decks with the deck-level top level include the wire loads} -body {
     set decks {}

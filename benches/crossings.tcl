@@ -20,6 +20,8 @@ set benches {
     thrumboot function
     thrumboot stress
     thrumboot sfdr
+    thrumboot function_1m
+    thrumboot sfdr_1m
 }
 set jobs 3
 set folder build/crossings

@@ -1,8 +1,16 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl stress.tcl]
 
-set bench stress
+# clock rate from the command line, 250 kS/s unless given
+set rate [expr {$argc > 0 ? [lindex $argv 0] : "250k"}]
+set bench [expr {$rate eq "250k" ? "stress" : "stress_$rate"}]
 source [file join $root benches environment.tcl]
+if {$argc > 1} {
+    fail "one argument expected, the clock rate, got \"$argv\""
+}
+if {[catch {set timing [stress::timing $rate]} message]} {
+    fail $message
+}
 
 set corner [setting SIGNOFF_CORNER]
 set top [file join $root benches toplevel.spice]
@@ -16,7 +24,7 @@ if {[llength $schematic] == 0} {
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
-set clock [file join $root benches clock.spice]
+set clock [file join $root benches [dict get $timing clock]]
 foreach path [list $header $cells $top $wires $load $harness $clock {*}$schematic [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
@@ -37,7 +45,7 @@ foreach device $devices {
         incr transistors
     }
 }
-puts "corner $corner, vdd $vdd V: [llength $devices] devices ($transistors transistors), [llength $nodes] nodes"
+puts "corner $corner, vdd $vdd V, clock [file tail $clock]: [llength $devices] devices ($transistors transistors), [llength $nodes] nodes"
 
 # every device of the schematic, counted by finger, so that an extracted block
 # that lost one fails here rather than scanning short
@@ -66,92 +74,8 @@ if {[catch {
     fail $message
 }
 
-# input extremes swapped in the middle of every hold, so every track starts a full scale away
-set swap_p "pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)"
-set swap_n "pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)"
-
-# case: supply, enable, its edges, inputs, initial conditions, guesses, stop time, tran option
-# every case runs the 250 kS/s clock of benches/clock.spice
-# power-up starts from zero with uic, where every source is at zero, so the start
-# is complete. Every other case must converge at its operating point, with the
-# phases as guesses and the hold nodes, which float in dc, set to the opposite
-# extreme; left free, they sink the operating point at ff, 1.32 V and -20 C.
-set phases [list v(trk)=0 "v(bot)={vdd}"]
-set held [list v(outp)=0.2 v(outn)=1.0]
-set cases [dict create]
-dict set cases powerup [dict create \
-    supply "pwl(0 0 1u {vdd})" enable "{vdd}" edges {} \
-    inp $swap_p inn $swap_n ic {} nodeset {} stop 13u start uic]
-set ic {}
-foreach node [concat $discharged $plates] {
-    lappend ic "v($node)=0"
-}
-lappend ic {*}$held
-dict set cases startup [dict create \
-    supply "{vdd}" enable "{vdd}" edges {} \
-    inp 1.0 inn 0.2 ic $ic nodeset $phases stop 10u start {}]
-dict set cases steps [dict create \
-    supply "{vdd}" enable "{vdd}" edges {} \
-    inp $swap_p inn $swap_n ic $held nodeset $phases stop 17u start {}]
-
-# en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
-set enable "pwl(0 {vdd}"
-set level "{vdd}"
-set edges {}
-foreach {time next} [list 2.099e-6 0 4.101e-6 "{vdd}" 6.101e-6 0 8.099e-6 "{vdd}"] {
-    append enable [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
-    set level $next
-    lappend edges $time
-}
-append enable ")"
-dict set cases enable [dict create \
-    supply "{vdd}" enable $enable edges $edges \
-    inp $swap_p inn $swap_n ic $held nodeset $phases stop 13u start {}]
-
-proc write_deck {path name setup nodes} {
-    global header cells top wires load harness clock
-    set channel [open $path w]
-    puts $channel "thrumboot stress: $name"
-    puts $channel ".include $header"
-    puts $channel ".include $cells"
-    puts $channel ".include $top"
-    puts $channel ".include $wires"
-    puts $channel ".include $load"
-    puts $channel ""
-    puts $channel "vdd vdd 0 [dict get $setup supply]"
-    puts $channel ".include $clock"
-    puts $channel "ven ens 0 [dict get $setup enable]"
-    set index 0
-    foreach time [dict get $setup edges] {
-        incr index
-        puts $channel [format "xen_points%d edge_points delay=%.4e period=1" $index $time]
-    }
-    puts $channel "vinp inps 0 [dict get $setup inp]"
-    puts $channel "vinn inns 0 [dict get $setup inn]"
-    puts $channel ".include $harness"
-    foreach condition [dict get $setup ic] {
-        puts $channel ".ic $condition"
-    }
-    foreach guess [dict get $setup nodeset] {
-        puts $channel ".nodeset $guess"
-    }
-    puts $channel ""
-
-    set saved {}
-    foreach node $nodes {
-        lappend saved "v($node)"
-    }
-    puts $channel ".control"
-    puts $channel "save $saved"
-    puts $channel [string trim "tran 20n [dict get $setup stop] [dict get $setup start]"]
-    puts $channel "set wr_singlescale"
-    puts $channel "set wr_vecnames"
-    puts $channel "option numdgt=7"
-    puts $channel "wrdata $name.txt $saved"
-    puts $channel "quit 0"
-    puts $channel ".endc"
-    puts $channel ".end"
-    close $channel
+if {[catch {set cases [stress::cases $rate [concat $discharged $plates]]} message]} {
+    fail $message
 }
 
 proc seconds {value} {
@@ -169,7 +93,10 @@ dict for {name setup} $cases {
     set log [file join $directory $name.log]
     set data [file join $directory $name.txt]
     file delete -force $data
-    write_deck $deck $name $setup $nodes
+    set channel [open $deck w]
+    puts -nonewline $channel [stress::deck $bench $name $setup $nodes \
+        [dict create header $header cells $cells top $top wires $wires load $load clock $clock harness $harness]]
+    close $channel
 
     set start [clock milliseconds]
     set status [catch {exec -ignorestderr ngspice -b -o $log $deck >@ stdout 2>@ stderr} message]

@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 namespace eval stress {
     namespace export parse read_netlists flatten instances nodes net_name census missing shortfall \
-        read_table scan worst_case
+        read_table scan worst_case timing cases deck
 
     # kit devices the scan judges, with their terminal names
     variable scanned {
@@ -20,6 +20,26 @@ namespace eval stress {
     variable pairs {
         mos {gs {g s} gd {g d} ds {d s}}
         cap {plus-minus {plus minus}}
+    }
+
+    # stimulus timing at each clock rate: the clock include of benches/, the
+    # input swap (delay, width, period), en edges as time and new level, and
+    # the stop time of each case
+    # at 1 MS/s every case runs at least as many clocks as at 250 kS/s, and the
+    # power-up ramp keeps its 1 us, so it spans the first clock
+    variable rates {
+        250k {
+            clock clock.spice
+            swap {3.1u 3.998u 8u}
+            enable {2.099e-6 0 4.101e-6 {{vdd}} 6.101e-6 0 8.099e-6 {{vdd}}}
+            stop {powerup 13u startup 10u steps 17u enable 13u}
+        }
+        1m {
+            clock clock_1m.spice
+            swap {0.725u 0.998u 2u}
+            enable {0.349e-6 0 1.101e-6 {{vdd}} 1.351e-6 0 2.099e-6 {{vdd}}}
+            stop {powerup 4u startup 2.5u steps 4.5u enable 3.5u}
+        }
     }
 }
 
@@ -559,4 +579,110 @@ proc stress::worst_case {results} {
         }
     }
     return $chosen
+}
+
+proc stress::timing {rate} {
+    variable rates
+    if {![dict exists $rates $rate]} {
+        error "unknown clock rate \"$rate\", expected [join [dict keys $rates] { or }]"
+    }
+    dict get $rates $rate
+}
+
+# the scan's cases at a clock rate, each a dict of supply, enable, its edges,
+# inputs, initial conditions, guesses, stop time and tran option
+# power-up starts from zero with uic, where every source is at zero, so the
+# start is complete. Every other case must converge at its operating point, with
+# the phases as guesses and the hold nodes, which float in dc, set to the
+# opposite extreme; left free, they sink the operating point at ff, 1.32 V and -20 C.
+proc stress::cases {rate discharged} {
+    set timing [timing $rate]
+    set stop [dict get $timing stop]
+
+    # input extremes swapped in the middle of every hold, so every track starts a full scale away
+    lassign [dict get $timing swap] delay width period
+    set swap_p "pulse(1.0 0.2 $delay 2n 2n $width $period)"
+    set swap_n "pulse(0.2 1.0 $delay 2n 2n $width $period)"
+
+    set phases [list v(trk)=0 "v(bot)={vdd}"]
+    set held [list v(outp)=0.2 v(outn)=1.0]
+    set cases [dict create]
+    dict set cases powerup [dict create \
+        supply "pwl(0 0 1u {vdd})" enable "{vdd}" edges {} \
+        inp $swap_p inn $swap_n ic {} nodeset {} stop [dict get $stop powerup] start uic]
+    set ic {}
+    foreach node $discharged {
+        lappend ic "v($node)=0"
+    }
+    lappend ic {*}$held
+    dict set cases startup [dict create \
+        supply "{vdd}" enable "{vdd}" edges {} \
+        inp 1.0 inn 0.2 ic $ic nodeset $phases stop [dict get $stop startup] start {}]
+    dict set cases steps [dict create \
+        supply "{vdd}" enable "{vdd}" edges {} \
+        inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop steps] start {}]
+
+    # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
+    set enable "pwl(0 {vdd}"
+    set level "{vdd}"
+    set edges {}
+    foreach {time next} [dict get $timing enable] {
+        append enable [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
+        set level $next
+        lappend edges $time
+    }
+    append enable ")"
+    dict set cases enable [dict create \
+        supply "{vdd}" enable $enable edges $edges \
+        inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop enable] start {}]
+    return $cases
+}
+
+# deck text of one case; includes names the header, cells, top, wires, load,
+# clock and harness files
+proc stress::deck {bench name setup nodes includes} {
+    foreach key {header cells top wires load clock harness} {
+        if {![dict exists $includes $key]} {
+            error "no $key file for the deck"
+        }
+    }
+    set lines [list "thrumboot $bench: $name"]
+    foreach key {header cells top wires load} {
+        lappend lines ".include [dict get $includes $key]"
+    }
+    lappend lines ""
+    lappend lines "vdd vdd 0 [dict get $setup supply]"
+    lappend lines ".include [dict get $includes clock]"
+    lappend lines "ven ens 0 [dict get $setup enable]"
+    set index 0
+    foreach time [dict get $setup edges] {
+        incr index
+        lappend lines [format "xen_points%d edge_points delay=%.4e period=1" $index $time]
+    }
+    lappend lines "vinp inps 0 [dict get $setup inp]"
+    lappend lines "vinn inns 0 [dict get $setup inn]"
+    lappend lines ".include [dict get $includes harness]"
+    foreach condition [dict get $setup ic] {
+        lappend lines ".ic $condition"
+    }
+    foreach guess [dict get $setup nodeset] {
+        lappend lines ".nodeset $guess"
+    }
+    lappend lines ""
+
+    set saved {}
+    foreach node $nodes {
+        lappend saved "v($node)"
+    }
+    lappend lines ".control"
+    lappend lines "save $saved"
+    lappend lines [string trim "tran 20n [dict get $setup stop] [dict get $setup start]"]
+    lappend lines "set wr_singlescale"
+    lappend lines "set wr_vecnames"
+    lappend lines "option numdgt=7"
+    lappend lines "wrdata $name.txt $saved"
+    lappend lines "quit 0"
+    lappend lines ".endc"
+    lappend lines ".end"
+    return "[join $lines \n]\n"
 }

@@ -439,12 +439,12 @@ proc power_top {path} {
     list [llength $bench] [expr {[lsort $bench] eq [lsort $top]}] $blocks $included
 }
 
-proc power_edited {pattern replacement} {
-    set channel [open [file join $::root benches power.sp]]
+proc power_edited {pattern replacement {bench power.sp}} {
+    set channel [open [file join $::root benches $bench]]
     set text [read $channel]
     close $channel
     if {![regsub -line $pattern $text $replacement text]} {
-        error "benches/power.sp holds no line matching $pattern"
+        error "benches/$bench holds no line matching $pattern"
     }
     makeFile $text power_edited.sp
 }
@@ -471,6 +471,32 @@ test stress-7.7 {a block supply not fed from vdd through 0 V fails} -body {
 test stress-7.8 {a missing power bench fails} -body {
     power_top [file join $::cases no_such.sp]
 } -returnCodes error -match glob -result {couldn't open *no_such.sp*}
+
+test stress-7.9 {the 1 MS/s power bench holds the top level, each block on its own supply from vdd} -body {
+    power_top [file join $::root benches power_1m.sp]
+} -result {3 1 {xclk vddclkgen xcore vddcore} 1}
+
+test stress-7.10 {a 1 MS/s power bench card that differs from the top level or its supply fails} -body {
+    list [power_top [power_edited {^(xcore \S+ 0 trk bot) inp inn} {\1 inn inp} power_1m.sp]] \
+        [power_top [power_edited {^(vclkgen vdd vddclkgen) 0} {\1 1m} power_1m.sp]]
+} -cleanup {
+    removeFile power_edited.sp
+} -result {{3 0 {xclk vddclkgen xcore vddcore} 1} {3 0 {xclk vddclkgen xcore vddcore} 1}}
+
+# stimulus file that a deck includes, of the 250 kS/s and 1 MS/s ones
+proc stimulus_of {path} {
+    set found {}
+    foreach {number card} [cards_of $path] {
+        if {[lindex $card 0] eq ".include" && [regexp {stimulus\S*\.spice$} [lindex $card 1]]} {
+            lappend found [lindex $card 1]
+        }
+    }
+    return $found
+}
+
+test stress-7.11 {the power benches run at their own rate} -body {
+    list [stimulus_of [file join $::root benches power.sp]] [stimulus_of [file join $::root benches power_1m.sp]]
+} -result {benches/stimulus.spice benches/stimulus_1m.spice}
 
 # device count against the schematic
 
@@ -633,6 +659,182 @@ test stress-9.6 {the flat core one finger short of a bottom-plate switch fails} 
     removeFile core_flat.spice
 } -result {{xcore sg13_lv_nmos: 29 of 30}}
 
+# clock rates
+
+# a SPICE time with an n or u suffix, in seconds
+proc seconds_of {text} {
+    if {![regexp {^([-+0-9.e]+)(n|u)?$} $text -> number suffix]} {
+        error "not a time: $text"
+    }
+    expr {$number * ($suffix eq "n" ? 1e-9 : $suffix eq "u" ? 1e-6 : 1.0)}
+}
+
+# edge starts of the vclk pulse in benches/NAME over a stop time, as {time rise|fall}
+proc clock_edges {name stop} {
+    set channel [open [file join $::root benches $name]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^vclk\s+clks\s+0\s+pulse\(([^)]*)\)} $text -> arguments]} {
+        error "benches/$name holds no vclk pulse"
+    }
+    lassign $arguments low high delay rise fall width period
+    lassign [lmap value [list $delay $rise $width $period] {seconds_of $value}] delay rise width period
+    set edges {}
+    for {set start $delay} {$start < $stop} {set start [expr {$start + $period}]} {
+        lappend edges [list $start rise] [list [expr {$start + $rise + $width}] fall]
+    }
+    return $edges
+}
+
+# each en edge of a rate's enable case by the clk edge that it is 1 ns from:
+# {fall|rise before|after rising|falling}; an edge with no clk edge 1 ns away fails
+proc enable_placement {rate} {
+    set timing [stress::timing $rate]
+    set edges [clock_edges [dict get $timing clock] 1e-4]
+    set placement {}
+    foreach {time level} [dict get $timing enable] {
+        set found ""
+        foreach edge $edges {
+            lassign $edge start kind
+            set offset [expr {($time - $start) * 1e9}]
+            if {abs(abs($offset) - 1.0) < 1e-3} {
+                set found [list [expr {$level eq "0" ? "fall" : "rise"}] \
+                    [expr {$offset < 0 ? "before" : "after"}] [expr {$kind eq "rise" ? "rising" : "falling"}]]
+            }
+        }
+        if {$found eq ""} {
+            error "en edge at $time s lies 1 ns from no clk edge of [dict get $timing clock]"
+        }
+        lappend placement $found
+    }
+    return $placement
+}
+
+test stress-10.1 {the 250 kS/s cases keep their stimulus} -body {
+    set expected {
+        powerup {supply {pwl(0 0 1u {vdd})} enable {{vdd}} edges {}
+            inp {pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)} inn {pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)}
+            ic {} nodeset {} stop 13u start uic}
+        startup {supply {{vdd}} enable {{vdd}} edges {} inp 1.0 inn 0.2
+            ic {v(xcore.a)=0 v(xcore.b)=0 v(outp)=0.2 v(outn)=1.0} nodeset {v(trk)=0 v(bot)={vdd}}
+            stop 10u start {}}
+        steps {supply {{vdd}} enable {{vdd}} edges {}
+            inp {pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)} inn {pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)}
+            ic {v(outp)=0.2 v(outn)=1.0} nodeset {v(trk)=0 v(bot)={vdd}} stop 17u start {}}
+        enable {supply {{vdd}}
+            enable {pwl(0 {vdd} 2.0990e-06 {vdd} 2.1010e-06 0 4.1010e-06 0 4.1030e-06 {vdd} 6.1010e-06 {vdd} 6.1030e-06 0 8.0990e-06 0 8.1010e-06 {vdd})}
+            edges {2.099e-6 4.101e-6 6.101e-6 8.099e-6}
+            inp {pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)} inn {pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)}
+            ic {v(outp)=0.2 v(outn)=1.0} nodeset {v(trk)=0 v(bot)={vdd}} stop 13u start {}}
+    }
+    set cases [stress::cases 250k {xcore.a xcore.b}]
+    set differences {}
+    dict for {name setup} $expected {
+        dict for {key value} $setup {
+            if {[dict get $cases $name $key] ne $value} {
+                lappend differences "$name $key: [dict get $cases $name $key]"
+            }
+        }
+    }
+    list [dict keys $cases] $differences
+} -result {{powerup startup steps enable} {}}
+
+test stress-10.2 {the 250 kS/s enable deck is written as before} -body {
+    set includes [dict create header h.spice cells c.spice top t.spice wires w.spice load l.spice \
+        clock benches/clock.spice harness r.spice]
+    stress::deck stress enable [dict get [stress::cases 250k {}] enable] {outp xcore.a} $includes
+} -result {thrumboot stress: enable
+.include h.spice
+.include c.spice
+.include t.spice
+.include w.spice
+.include l.spice
+
+vdd vdd 0 {vdd}
+.include benches/clock.spice
+ven ens 0 pwl(0 {vdd} 2.0990e-06 {vdd} 2.1010e-06 0 4.1010e-06 0 4.1030e-06 {vdd} 6.1010e-06 {vdd} 6.1030e-06 0 8.0990e-06 0 8.1010e-06 {vdd})
+xen_points1 edge_points delay=2.0990e-06 period=1
+xen_points2 edge_points delay=4.1010e-06 period=1
+xen_points3 edge_points delay=6.1010e-06 period=1
+xen_points4 edge_points delay=8.0990e-06 period=1
+vinp inps 0 pulse(1.0 0.2 3.1u 2n 2n 3.998u 8u)
+vinn inns 0 pulse(0.2 1.0 3.1u 2n 2n 3.998u 8u)
+.include r.spice
+.ic v(outp)=0.2
+.ic v(outn)=1.0
+.nodeset v(trk)=0
+.nodeset v(bot)={vdd}
+
+.control
+save v(outp) v(xcore.a)
+tran 20n 13u
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata enable.txt v(outp) v(xcore.a)
+quit 0
+.endc
+.end
+}
+
+test stress-10.3 {each rate names its own clock, and the decks include it} -body {
+    set clocks {}
+    foreach rate {250k 1m} {
+        set clock [dict get [stress::timing $rate] clock]
+        set includes [dict create header h cells c top t wires w load l clock benches/$clock harness r]
+        set lines {}
+        dict for {name setup} [stress::cases $rate {}] {
+            lappend lines [lsearch -all -inline [split [stress::deck stress $name $setup {} $includes] \n] {.include benches/clock*}]
+        }
+        lappend clocks $rate [lsort -unique $lines]
+    }
+    return $clocks
+} -result {250k {{{.include benches/clock.spice}}} 1m {{{.include benches/clock_1m.spice}}}}
+
+test stress-10.4 {en edges lie 1 ns before and after both clk edges at either rate} -body {
+    list [enable_placement 250k] [enable_placement 1m]
+} -result {{{fall before falling} {rise after rising} {fall after falling} {rise before rising}} {{fall before falling} {rise after rising} {fall after falling} {rise before rising}}}
+
+test stress-10.5 {en edge points follow the en edges of the 1 MS/s enable case} -body {
+    set setup [dict get [stress::cases 1m {}] enable]
+    list [dict get $setup edges] [dict get $setup enable]
+} -result {{0.349e-6 1.101e-6 1.351e-6 2.099e-6} {pwl(0 {vdd} 3.4900e-07 {vdd} 3.5100e-07 0 1.1010e-06 0 1.1030e-06 {vdd} 1.3510e-06 {vdd} 1.3530e-06 0 2.0990e-06 0 2.1010e-06 {vdd})}}
+
+test stress-10.6 {the input swaps in the middle of every hold, at either rate} -body {
+    set report {}
+    foreach rate {250k 1m} {
+        set timing [stress::timing $rate]
+        set edges [clock_edges [dict get $timing clock] 1e-4]
+        set hold_start [lindex $edges 1 0]
+        set hold_end [lindex $edges 2 0]
+        set clock_period [expr {[lindex $edges 2 0] - [lindex $edges 0 0]}]
+        lassign [lmap value [dict get $timing swap] {seconds_of $value}] delay width period
+        lappend report $rate [expr {round(($delay - ($hold_start + $hold_end) / 2) * 1e10) / 10.0}] \
+            [expr {round(($width + 2e-9 - $clock_period) * 1e10) / 10.0}] [expr {round($period / $clock_period * 1e3) / 1e3}]
+    }
+    return $report
+} -result {250k 0.0 0.0 2.0 1m 0.0 0.0 2.0}
+
+test stress-10.7 {every 1 MS/s case covers as many clock periods as its 250 kS/s twin, and at most twice as many} -body {
+    set slow [dict get [stress::timing 250k] stop]
+    set fast [dict get [stress::timing 1m] stop]
+    set report {}
+    dict for {name stop} $slow {
+        set ratio [expr {[seconds_of [dict get $fast $name]] / 1e-6 / ([seconds_of $stop] / 4e-6)}]
+        lappend report $name [expr {$ratio >= 1.0 && $ratio <= 2.0}]
+    }
+    return $report
+} -result {powerup 1 startup 1 steps 1 enable 1}
+
+test stress-10.8 {an unknown rate fails} -body {
+    stress::cases 2m {}
+} -returnCodes error -result {unknown clock rate "2m", expected 250k or 1m}
+
+test stress-10.9 {a deck with an include missing fails} -body {
+    stress::deck stress steps [dict get [stress::cases 1m {}] steps] {} \
+        [dict create header h cells c top t wires w load l harness r]
+} -returnCodes error -result {no clock file for the deck}
+
 # stress bench without its environment
 
 test bench-1.1 {the stress bench fails and prints no figure outside signoff} -body {
@@ -694,5 +896,69 @@ test bench-1.3 {the stress bench passes the device count of a complete flat core
     removeFile header.spice
     removeDirectory bench
 } -result {1 0 {{xcore devices by finger: sg13_lv_nmos 30 cap_cmim 10 sg13_lv_pmos 18}} 0}
+
+# the flat core and clkgen as one netlist, an empty header and a run folder
+proc bench_setup {} {
+    set text ""
+    foreach path [list [file join $::root ip clkgen.spice] [flat_core]] {
+        set channel [open $path]
+        append text [read $channel] \n
+        close $channel
+    }
+    list [makeFile $text netlist.spice] [makeFile "" header.spice] [makeDirectory bench]
+}
+
+proc bench_cleanup {} {
+    removeFile core_flat.spice
+    removeFile netlist.spice
+    removeFile header.spice
+    removeDirectory bench
+}
+
+test bench-1.4 {the stress bench fails on a rate it does not know before any simulation} -setup {
+    lassign [bench_setup] netlist header directory
+} -body {
+    set status [catch {
+        exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+            SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt \
+            [info nameofexecutable] [file join $::root benches stress.tcl] 2m 2>@1
+    } output]
+    list $status [regexp -line {^excess_mv\s*=} $output] [glob -nocomplain -directory $directory *] \
+        [regexp -inline {unknown clock rate[^,]*} $output]
+} -cleanup {
+    bench_cleanup
+} -result {1 0 {} {{unknown clock rate "2m"}}}
+
+# title and clock include of the first deck that the bench writes; the empty
+# header leaves ngspice without models, so the bench stops at that deck
+proc first_deck {args} {
+    lassign [bench_setup] netlist header directory
+    try {
+        catch {
+            exec env SIGNOFF_DIR=$directory SIGNOFF_HEADER=$header SIGNOFF_NETLIST=$netlist \
+                SIGNOFF_VDD=1.2 SIGNOFF_CORNER=tt \
+                [info nameofexecutable] [file join $::root benches stress.tcl] {*}$args 2>@1
+        } output
+        set path [file join $directory powerup.sp]
+        if {![file readable $path]} {
+            error "no powerup deck written: $output"
+        }
+        set channel [open $path]
+        set lines [split [read $channel] \n]
+        close $channel
+    } finally {
+        bench_cleanup
+    }
+    list [lindex $lines 0] [file tail [lindex [lsearch -inline $lines {.include *clock*}] 1]] \
+        [regexp -line {^excess_mv\s*=} $output]
+}
+
+test bench-1.5 {the stress bench writes its decks with the 250 kS/s clock unless told the rate} -body {
+    list [first_deck] [first_deck 250k]
+} -result {{{thrumboot stress: powerup} clock.spice 0} {{thrumboot stress: powerup} clock.spice 0}}
+
+test bench-1.6 {the stress bench at 1m writes its decks with the 1 MS/s clock} -body {
+    first_deck 1m
+} -result {{thrumboot stress_1m: powerup} clock_1m.spice 0}
 
 cleanupTests

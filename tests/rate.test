@@ -15,13 +15,19 @@ proc clock_problems {path} {
     set text [read $channel]
     close $channel
     set includes {}
+    set own 0
     foreach {number card} [stress::cards $text $path] {
         set words [stress::words $card]
         if {[lindex $words 0] eq ".include"} {
             lappend includes [lindex $words 1]
         }
+        # a deck that writes its own clock, as the start-up bench does, runs
+        # at 1 MS/s when the pulse repeats every microsecond
+        if {[lindex $words 0] eq "vclk" && [regexp {\s(\S+)\)\s*$} $card -> period] && $period eq "1u"} {
+            set own 1
+        }
     }
-    set fast [expr {"benches/stimulus_1m.spice" in $includes || "benches/clock_1m.spice" in $includes}]
+    set fast [expr {$own || "benches/stimulus_1m.spice" in $includes || "benches/clock_1m.spice" in $includes}]
     set slow [expr {"benches/stimulus.spice" in $includes || "benches/clock.spice" in $includes}]
     set problems {}
     if {!$fast} {
@@ -52,6 +58,15 @@ test rate-1.3 {a deck with both clocks is caught} -body {
 test rate-1.4 {a deck on the 1 MS/s clock passes} -body {
     clock_problems [file join $::cases rate_fast_clock.sp]
 } -result {}
+
+test rate-1.5 {a deck with its own clock at 1 MS/s passes, and at 250 kS/s is caught} -body {
+    set fast [makeFile "vclk clks 0 pulse(0 {vdd} 100n 2n 2n 248n 1u)\n" own_fast.sp]
+    set slow [makeFile "vclk clks 0 pulse(0 {vdd} 100n 2n 2n 1.998u 4u)\n" own_slow.sp]
+    list [clock_problems $fast] [clock_problems $slow]
+} -cleanup {
+    removeFile own_fast.sp
+    removeFile own_slow.sp
+} -result {{} {{no 1 MS/s clock}}}
 
 test rate-2.1 {a missing deck fails} -body {
     clock_problems [file join $::cases no_such.sp]

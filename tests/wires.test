@@ -336,7 +336,7 @@ test wires-5.3 {decks with the thrumboot top level include and connect the wire 
         }
     }
     list $decks $problems
-} -result {{droop droop_1m function function_1m offset sfdr sfdr_1m} {}}
+} -result {{droop droop_1m function function_1m offset rate sfdr sfdr_1m} {}}
 
 test wires-5.4 {decks with the deck-level top level include the wire loads} -body {
     set decks {}
@@ -351,7 +351,7 @@ test wires-5.4 {decks with the deck-level top level include the wire loads} -bod
         }
     }
     list $decks $problems
-} -result {{noise startup} {}}
+} -result {{noise startup startup_1m} {}}
 
 # the command benches write their decks before the first run, so an empty
 # header stops them there with the decks in place

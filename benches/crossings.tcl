@@ -39,6 +39,7 @@ set trouble {
 
 set bench crossings
 source [file join $root benches script.tcl]
+source [file join $root tcl verdict.tcl]
 
 # the configurations: the project's own with the crossings as extra corners
 file mkdir $folder
@@ -168,7 +169,9 @@ dict for {job result} $results {
             set figures $list
         } elseif {[regexp {^row (\S+), (.*)$} $line -> row verdict]} {
             lappend rows $row $verdict
-            if {![string match "met *" $verdict] && $row ni $stretch} {
+            if {[catch {verdict::met $verdict} met]} {
+                lappend problems $met
+            } elseif {!$met && $row ni $stretch} {
                 lappend problems "row $row not met"
             }
         } elseif {[regexp {^Not a sign-off\. (.*?);} $line -> netlist]} {

@@ -72,7 +72,7 @@ xreq_hold vss req vss vss sg13_lv_nmos w=1u l=0.5u ng=1
 xtrkbuf1 req trkd vdd vss clkgen_inv wp=0.3u
 * trkd overshoots vdd at slow from the input edge of its small driver
 xtrkd_hold vss trkd vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-xtrkbuf2 trkd trk vdd vss clkgen_inv wn=0.4u wp=1.5u
+xtrkbuf2 trkd trk vdd vss clkgen_inv wn=0.4u wp=1.25u
 
 * bot guard delay
 * 2.9 ns at fast, above the 2 ns floor

@@ -43,7 +43,7 @@ namespace eval clkgen {
         {xtrkbuf1_xn 0.15 0.13 trkd req vss ch rail}
         -
         {xtrkd_hold 1 0.5 vss trkd vss rail rail}
-        {xtrkbuf2_xp 1.5 0.2 trk trkd vdd ch rail}
+        {xtrkbuf2_xp 1.25 0.2 trk trkd vdd ch rail}
         {xtrkbuf2_xn 0.4 0.13 trk trkd vss ch rail}
         {xreq_xpc 0.15 0.2 reqn trk xreq_mid ch ch}
         {xreq_xnc 0.15 0.13 xreq_low trk vss ch rail}

@@ -88,7 +88,7 @@ Gate columns coupled to their outputs
    The stress bench read 76.3 mV over vdd at slow with the first drawn clkgen, against 50 mV. Gate and output columns sat 0.22 um apart (about 0.2 fF/um), and gate_late ran beside reqn on adjacent tracks for about 8 um, so at the sampling edge with en falling reqn went 76 mV below vss and gate, window and trkd 60 to 65 mV past the rails. A run with every net-to-net coupling of the cell halved brought all of them under 46 mV. Channel columns now stand 0.75 um from the gate column, gate columns step 0.55 um away from a lone output, and the tracks were reassigned. The stress bench then read 45.7 mV at slow, and the cell grew from 35.8 to 40.7 um wide. With the top level's wiring taken from the extracted macro it reads 45.4 mV at slow and 39.8 mV at fast (CI run at commit a12c345), both on clkgen devices in the enable case, so clkgen now sets the margin to the project's 25 mV target as well as the bootswitch (lower plate dipping at the track edge, above).
 
 trk rise at a hot, low-supply crossing
-   ``make crossings`` at commit 0ab2955 read the slowest clkgen edge at 1.05 ns with ss devices at 1.08 V and 85 C, against the 1 ns row (the corners read 0.73, 0.92 and 0.59 ns). It was trk rising, driven by the 1 um PMOS of xtrkbuf2 into 54 fF (48 fF from the core, 6 fF of top-level wire). That PMOS is now 1.5 um wide in the schematic and the layout script, and only the rising edge moved: trk rises in 0.73 ns there, and the slowest edge is trk falling at 0.96 ns. The stress bench then read 45.1 mV at slow (45.4 mV before) and 39.9 mV at ss, 1.08 V, 85 C (``signoff sim``).
+   ``make crossings`` at commit 0ab2955 read the slowest clkgen edge at 1.05 ns with ss devices at 1.08 V and 85 C, against the 1 ns row (the corners read 0.73, 0.92 and 0.59 ns). It was trk rising, driven by the 1 um PMOS of xtrkbuf2 into 54 fF (48 fF from the core, 6 fF of top-level wire). At 1.5 um, in the schematic and the layout script, trk rose in 0.73 ns there, but the faster edge kicked botx, the bot window's output, 49 mV over vdd through the trk-gated devices of xbot, and the stress bench read 48.5 mV at fast against 39.8 mV before (CI run at commit f4cae08). At 1.25 um trk rises within the 0.96 ns of its falling edge at that crossing, which is now the slowest edge, and the stress bench reads 36.7, 45.2 and 44.4 mV at tt, slow and fast (``signoff sim``).
 
 Drawn macro
 -----------

@@ -99,6 +99,13 @@ module thrumboot #(
         return (argument > 700.0 ? 0.0 : 1.0 / (rec_tau_on * (1.0 + $exp(argument)))) + 1.0 / rec_tau_off;
     endfunction
 
+    // share of the side's device that is off
+    function real recovery_off(real d);
+        real argument;
+        argument = -(d - rec_center) / rec_width;
+        return argument < -700.0 ? 0.0 : 1.0 / (1.0 + $exp(-argument));
+    endfunction
+
     function real leak(real h, real u);
         real x, y;
         x = h - v_center;
@@ -140,7 +147,8 @@ module thrumboot #(
     endtask
 
     // du/dt = 1 - rate u over the step since the last call, at the difference that held then,
-    // and ln u moved by rec_coupling times the change of the level; in hold the level moves
+    // and ln u moved by rec_coupling times the change of the level and the share of the device
+    // that was off, because an on device's drain is held by its load; in hold the level moves
     // by rec_gain times the change of ln u
     // it runs on the refresh grid and at the clock edges, as the bench's fit does on its own
     // 20 ns grid, and not at every input change, which nearly doubled the time of a record
@@ -155,7 +163,8 @@ module thrumboot #(
                 rate = recovery_rate(d_recovery[side]);
                 decay = $exp(-rate * dt);
                 u = $exp(recovery[side]) * decay + (1.0 - decay) / rate;
-                moved = $ln(u) + rec_coupling * (level[side] - v_recovery[side]) - recovery[side];
+                moved = $ln(u) + rec_coupling * recovery_off(d_recovery[side]) * (level[side] - v_recovery[side])
+                    - recovery[side];
                 recovery[side] += moved;
                 if (holding)
                     level[side] += rec_gain * moved;

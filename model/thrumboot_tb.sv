@@ -32,6 +32,12 @@ module thrumboot_tb;
     thrumboot #(.PARAMS("tests/cases/model_recovery.par"), .NOISE(0)) recovering (vdd, vss, en, clk, inp, inn,
         recovering_p, recovering_n);
 
+    // terms of tests/cases/model_coupling.par
+    localparam real rec_coupling = 10.0;
+    real coupled_p, coupled_n;
+    thrumboot #(.PARAMS("tests/cases/model_coupling.par"), .NOISE(0)) coupled (vdd, vss, en, clk, inp, inn,
+        coupled_p, coupled_n);
+
     function automatic real ron(real v);
         real x = v - v_center;
         return ron_0 + ron_1 * x + ron_2 * x ** 2 + ron_3 * x ** 3 + ron_4 * x ** 4;
@@ -141,6 +147,25 @@ module thrumboot_tb;
         check("droop", quiet_n - start_n > 0 && magnitude(quiet_n - expected_n) < 1e-3 * magnitude(expected_n - start_n),
             $sformatf("held %.4f V, input 0.9 V: %.4e V in %.2f us, expected %.4e V",
                 start_n, quiet_n - start_n, ($realtime - t) * 1e6, expected_n - start_n));
+
+        // coupling: in track the state of the off side moves with its level, and that of the on side does not
+        cycle(1.0, 0.2, 0);
+        inp = 0.9;
+        inn = 0.3;
+        #1e-6;
+        to_grid(4e-9);
+        start_p = coupled.recovery[0];
+        start_n = coupled.recovery[1];
+        clk = 1;
+        #100e-9;
+        to_grid(-1e-12);
+        check("coupling", magnitude(coupled.recovery[0] - start_p) < 0.01
+                && magnitude((coupled.recovery[1] - start_n) / (rec_coupling * 0.1) - 1) < 0.01,
+            $sformatf("ln u moved by %.4f on the on side and by %.4f on the off side, expected 0 and %.4f",
+                coupled.recovery[0] - start_p, coupled.recovery[1] - start_n, rec_coupling * 0.1));
+        #(2e-6 - 100e-9);
+        clk = 0;
+        #(t_bot + 1e-9);
 
         // recovery: from settled with p above n, the levels swap at the next track, and the
         // p side drifts over each later hold by rec_gain ln(u(end) / u(start)), u rising from its

@@ -489,9 +489,10 @@ proc fit::resample {ts ys start step count} {
 # recovery state of the comparator fixture, as in the model: on a grid of step
 # seconds, u moves by du/dt = 1 - lambda u with
 #   lambda = 1 / (tau_on (1 + exp(-(d - center) / width))) + 1 / tau_off
-# and ln u by coupling times each change of the side's own level; d is the
-# difference at the start of each step, and u starts settled; returns ln u at
-# every point
+# and ln u by coupling times each change of the side's own level, scaled by
+# the share of the device that is off, 1 / (1 + exp((d - center) / width)),
+# because an on device's drain is held by its load; d is the difference at the
+# start of each step, and u starts settled; returns ln u at every point
 proc fit::recovery_state {differences levels step tau_on tau_off center width coupling} {
     check_numbers difference $differences
     check_numbers level $levels
@@ -515,10 +516,20 @@ proc fit::recovery_run {differences levels step tau_on tau_off center width coup
     foreach d $differences v $levels {
         if {$u ne ""} {
             set decay [expr {exp(-$rate * $step)}]
-            set u [expr {($u * $decay + (1.0 - $decay) / $rate) * exp($coupling * ($v - $previous))}]
+            set u [expr {$u * $decay + (1.0 - $decay) / $rate}]
+            if {$v != $previous} {
+                set u [expr {$u * exp($coupling * $off * ($v - $previous))}]
+            }
         }
         set argument [expr {-($d - $center) / $width}]
-        set rate [expr {($argument > 700.0 ? 0.0 : 1.0 / ($tau_on * (1.0 + exp($argument)))) + $rate_off}]
+        if {$argument > 700.0} {
+            set rate $rate_off
+            set off 1.0
+        } else {
+            set ratio [expr {exp($argument)}]
+            set rate [expr {1.0 / ($tau_on * (1.0 + $ratio)) + $rate_off}]
+            set off [expr {$ratio / (1.0 + $ratio)}]
+        }
         if {$u eq ""} {
             set u [expr {1.0 / $rate}]
         }
@@ -677,25 +688,34 @@ proc fit::recovery {step traces windows} {
     }
 
     # coarse grid for a start, then the simplex in logarithms of the times and width
-    set best ""
+    set grid {}
     foreach tau_on [list [expr {2.0 * $step}] [expr {20.0 * $step}]] {
-        foreach tau_off {5e-6 3e-5 2e-4} {
+        foreach tau_off {5e-7 5e-6 3e-5 2e-4} {
             foreach center {-0.3 -0.15 0.0 0.15 0.3} {
                 foreach width {0.015 0.05} {
                     foreach coupling {-15.0 0.0 15.0} {
                         set point [list [expr {log($tau_on)}] [expr {log($tau_off)}] $center [expr {log($width)}] $coupling]
-                        set value [recovery_residual $step $traces $windows $point]
-                        if {$best eq "" || $value < [lindex $best 1]} {
-                            set best [list $point $value]
-                        }
+                        lappend grid [list $point [recovery_residual $step $traces $windows $point]]
                     }
                 }
             }
         }
     }
-    # a simplex can stall on a ridge, so it is started again from where it ended
+
+    # the grid's best point can lie in another basin than the least residual
+    # (seen at fast, 4.7 against 0.57 uV), so one simplex runs from each of the
+    # best three, and the best end is started again twice, because a simplex
+    # can stall on a ridge
+    set best ""
+    foreach start [lrange [lsort -real -index 1 $grid] 0 2] {
+        set found [minimize [list fit::recovery_residual $step $traces $windows] [lindex $start 0] \
+            {1.0 1.0 0.05 0.5 5.0} 400 1e-9]
+        if {$best eq "" || [lindex $found 1] < [lindex $best 1]} {
+            set best $found
+        }
+    }
     set point [lindex $best 0]
-    for {set round 0} {$round < 3} {incr round} {
+    for {set round 0} {$round < 2} {incr round} {
         lassign [minimize [list fit::recovery_residual $step $traces $windows] $point {1.0 1.0 0.05 0.5 5.0} 400 1e-9] point value
     }
     lassign $point log_on log_off center log_width coupling

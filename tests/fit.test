@@ -328,12 +328,19 @@ test fit-8.3 {the centre is the difference of half the on rate, on either side o
     list [near $high $half 1e-9] [near $low $half 1e-9]
 } -result {1 1}
 
-test fit-8.4 {each change of the level moves ln u by the coupling, either sign} -body {
-    # settled on, where the rate is so slow that u barely moves over one step
-    set rising [fit::recovery_state {0.8 0.8} {0.5 0.52} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
-    set falling [fit::recovery_state {0.8 0.8} {0.5 0.48} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
+test fit-8.4 {each change of an off side's level moves ln u by the coupling, either sign} -body {
+    # settled off, where the rate is so slow that u barely moves over one step
+    set rising [fit::recovery_state {-0.8 -0.8} {0.5 0.52} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
+    set falling [fit::recovery_state {-0.8 -0.8} {0.5 0.48} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
     list [near [expr {[lindex $rising 1] - [lindex $rising 0]}] 0.3 1e-4] \
         [near [expr {[lindex $falling 1] - [lindex $falling 0]}] -0.3 1e-4]
+} -result {1 1}
+
+test fit-8.8 {an on side's level moves ln u not at all, and one at the centre by half the coupling} -body {
+    set on [fit::recovery_state {0.8 0.8} {0.5 0.52} 20e-9 1e-3 1e-2 0.0 0.03 15.0]
+    set half [fit::recovery_state {0.1 0.1} {0.5 0.52} 20e-9 1e-3 1e-2 0.1 0.03 15.0]
+    list [near [expr {[lindex $on 1] - [lindex $on 0]}] 0.0 1e-4] \
+        [near [expr {[lindex $half 1] - [lindex $half 0]}] 0.15 1e-4]
 } -result {1 1}
 
 test fit-8.5 {a garbled difference} -body {
@@ -437,6 +444,11 @@ test fit-10.1 {planted recovery constants are found} -body {
 test fit-10.2 {a positive centre, a negative coupling and a negative gain are found with their signs} -body {
     lassign [planted_recovery 60e-9 2e-5 0.12 0.025 -12.0 -4e-5] traces windows
     recovery_found [fit::recovery 20e-9 $traces $windows] {60e-9 2e-5 0.12 0.025 -12.0 -4e-5} 0.05
+} -result within
+
+test fit-10.7 {a recovery that ends within a hold, as at fast, is found} -body {
+    lassign [planted_recovery 40e-9 5e-7 -0.265 0.038 8.5 7e-5] traces windows
+    recovery_found [fit::recovery 20e-9 $traces $windows] {40e-9 5e-7 -0.265 0.038 8.5 7e-5} 0.05
 } -result within
 
 test fit-10.3 {too few windows} -body {

@@ -13,14 +13,17 @@ set wires [file join $root benches wires.spice]
 set load [file join $root benches comparator.spice]
 set harness [file join $root benches harness.spice]
 set stimulus [file join $root benches stimulus.spice]
+set stimulus_1m [file join $root benches stimulus_1m.spice]
 set sources [list [file join $root model thrumboot.sv] [file join $root model record.sv]]
+set replay_sources [list [file join $root model thrumboot.sv] [file join $root model replay.sv]]
 if {![string is double -strict $vdd] || $vdd <= 0} {
     fail "SIGNOFF_VDD is not a supply voltage: \"$vdd\""
 }
 if {![string is double -strict $temp] || $temp <= -273.15} {
     fail "SIGNOFF_TEMP is not a temperature: \"$temp\""
 }
-foreach path [list $header $cells $top $wires $load $harness $stimulus [file join $root benches edges.spice] {*}$sources [file join $kit libs.tech ngspice .spiceinit]] {
+foreach path [list $header $cells $top $wires $load $harness $stimulus $stimulus_1m [file join $root benches edges.spice] \
+        {*}$sources {*}$replay_sources [file join $kit libs.tech ngspice .spiceinit]] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
@@ -94,6 +97,21 @@ set long_points 4096
 set long_bin 1951
 set seed 1
 
+# 1 MS/s record from benches/stimulus_1m.spice: clk mid-swing rising at 101 ns
+# and falling at 351 ns, every 1 us; strobed in mid-hold and just after the
+# hold edge, as at 250 kS/s
+set period_1m 1e-6
+set track_1m 250e-9
+set strobe_1m 0.725e-6
+set hold_start_1m 0.38e-6
+set transistors_1m [expr {$corner eq "tt"}]
+
+# rate change, at tt: the recovery run's first step, from the first held level
+# to the second, then clocks at 1 MS/s from the end of that clock's hold;
+# windows in the 1 MS/s holds sit as far from the edges as at 250 kS/s
+set rate_fast_clocks 16
+set rate_window {0.39e-6 1.05e-6}
+
 proc fmt {value} {
     format %.9g $value
 }
@@ -137,8 +155,11 @@ proc staircase {deviations k0} {
     list $p $n
 }
 
-proc write_deck {name inp inn saves stop} {
+proc write_deck {name inp inn saves stop {supply ""}} {
     global header cells top wires load harness stimulus
+    if {$supply eq ""} {
+        set supply $stimulus
+    }
     set channel [open $name.sp w]
     puts $channel "thrumboot model: $name"
     puts $channel ".include $header"
@@ -146,7 +167,7 @@ proc write_deck {name inp inn saves stop} {
     puts $channel ".include $top"
     puts $channel ".include $wires"
     puts $channel ".include $load"
-    puts $channel ".include $stimulus"
+    puts $channel ".include $supply"
     puts $channel ""
     puts $channel "vinp inps 0 $inp"
     puts $channel "vinn inns 0 $inn"
@@ -248,8 +269,11 @@ proc value_at {table name t} {
 
 # a phase falling mid-swing near the clk edge of clock k
 proc falling {table name k} {
+    falling_near $table $name [clock_edge $k]
+}
+
+proc falling_near {table name edge} {
     global vdd
-    set edge [clock_edge $k]
     lassign [slice $table $name [expr {$edge - 5e-9}] [expr {$edge + 30e-9}]] times values
     fit::crossing $times $values [expr {$vdd / 2.0}] fall [expr {$edge - 5e-9}]
 }
@@ -406,7 +430,68 @@ foreach name {fast slow} bin [list $fast_bin $slow_bin] {
         "outp outn inps inns bot" $record_stop
 }
 
-run_decks {fast slow recovery track stair droop}
+# 1 MS/s record, at tt
+if {$transistors_1m} {
+    set record_stop_1m [expr {($warmup + $points) * $period_1m + $strobe_1m - $period_1m + 0.1e-6}]
+    set frequency [fmt [expr {$fast_bin / ($period_1m * $points)}]]
+    write_deck fast_1m "sin($center $amplitude $frequency 0 0 0)" "sin($center -$amplitude $frequency 0 0 0)" \
+        "outp outn clk bot" $record_stop_1m $stimulus_1m
+}
+
+# rate change run, at tt: clocks at 250 kS/s up to the hold of the step's clock,
+# then at 1 MS/s; each clock starts 100 ns into its period as in clock.spice and
+# clock_1m.spice, and every edge has its time points
+set rate_step [expr {$warmup + [lindex $held_before 0 1]}]
+set rate_start [expr {($rate_step + 1) * $period}]
+set rate_stop [expr {$rate_start + $rate_fast_clocks * $period_1m + $track_start}]
+set rate_before [lindex $held_before 0 0]
+set rate_after [lindex $held_before 1 0]
+set rate_change [expr {$rate_step * $period + $track_start + $held_step}]
+if {$transistors_1m} {
+    set clock {0 0}
+    for {set k 0} {$k <= $rate_step} {incr k} {
+        set t [expr {$k * $period + 100e-9}]
+        lappend clock [fmt $t] 0 [fmt [expr {$t + 2e-9}]] {{vdd}} [fmt [expr {$t + 2e-6}]] {{vdd}} [fmt [expr {$t + 2.002e-6}]] 0
+    }
+    for {set j 0} {$j < $rate_fast_clocks} {incr j} {
+        set t [expr {$rate_start + $j * $period_1m + 100e-9}]
+        lappend clock [fmt $t] 0 [fmt [expr {$t + 2e-9}]] {{vdd}} [fmt [expr {$t + 250e-9}]] {{vdd}} [fmt [expr {$t + 252e-9}]] 0
+    }
+    set text "vclk clks 0 pwl("
+    set count 0
+    foreach {t value} $clock {
+        if {$count > 0 && $count % 4 == 0} {
+            append text "\n+ "
+        }
+        append text "$t $value "
+        incr count
+    }
+    set channel [open rate_stimulus.spice w]
+    puts $channel "* supply, clock and enable of the rate change run, generated by benches/model.tcl"
+    puts $channel "vdd vdd 0 pwl(0 0 10n {vdd})"
+    puts $channel "[string trim $text])"
+    puts $channel ".include [file join $root benches edges.spice]"
+    # the 250 kS/s points go on past the change, where they fall on every other 1 MS/s rise
+    puts $channel "xclk_points edge_points delay=100n period=2u"
+    puts $channel "xclk_rise_points_1m edge_points delay=[fmt [expr {$rate_start + 100e-9}]] period=1u"
+    puts $channel "xclk_fall_points_1m edge_points delay=[fmt [expr {$rate_start + 350e-9}]] period=1u"
+    puts $channel "ven ens 0 pwl(0 0 20n 0 22n {vdd})"
+    puts $channel "xen_points edge_points delay=20n period=1"
+    close $channel
+    foreach side {p n} sign {1 -1} {
+        set rate_input($side) [list 0 [expr {$center + $sign * $rate_before / 2.0}] \
+            $rate_change [expr {$center + $sign * $rate_before / 2.0}] \
+            [expr {$rate_change + $edge}] [expr {$center + $sign * $rate_after / 2.0}]]
+    }
+    write_deck rate [pwl $rate_input(p)] [pwl $rate_input(n)] "outp outn clk bot" $rate_stop [file join [pwd] rate_stimulus.spice]
+}
+
+# longest first, three at a time
+if {$transistors_1m} {
+    run_decks {fast slow fast_1m recovery droop stair rate track}
+} else {
+    run_decks {fast slow recovery droop stair track}
+}
 
 # sampling instant from every clock of the staircase
 set stair [read_run stair $stair_stop]
@@ -677,6 +762,36 @@ foreach name $records {
     set spectrum(transistor_$name) $result
 }
 
+# transistor records at 1 MS/s, mid-hold and just after the hold edge, and the
+# sampling instant from each clock
+if {$transistors_1m} {
+    set table_1m [read_run fast_1m $record_stop_1m]
+    foreach name {fast_1m fast_1m_start} at [list $strobe_1m $hold_start_1m] {
+        set held {}
+        for {set k $warmup} {$k < $warmup + $points} {incr k} {
+            set t [expr {$k * $period_1m + $at}]
+            lappend held [expr {[value_at $table_1m outp $t] - [value_at $table_1m outn $t]}]
+        }
+        set record(transistor_$name) $held
+        if {[catch {dft::analyze $held $points $fast_bin} result]} {
+            fail "transistor $name record: $result"
+        }
+        set spectrum(transistor_$name) $result
+    }
+    set delays {}
+    for {set k $warmup} {$k < $warmup + $points} {incr k} {
+        set nominal [expr {$k * $period_1m + 101e-9 + $track_1m}]
+        if {[catch {expr {[falling_near $table_1m bot $nominal] - [falling_near $table_1m clk $nominal]}} delay]} {
+            fail "fast_1m: clock $k: $delay"
+        }
+        lappend delays $delay
+    }
+    lassign [span $delays] low high
+    puts [format "t_bot at 1 MS/s %.4f ns (%.4f to %.4f over %d clocks), the model's %.4f ns from the staircase at 250 kS/s" \
+        [expr {[tcl::mathop::+ {*}$delays] / [llength $delays] * 1e9}] [expr {$low * 1e9}] [expr {$high * 1e9}] \
+        [llength $delays] [expr {$t_bot * 1e9}]]
+}
+
 # pedestal from the slow record, with the lag that the model's own tracking adds taken out
 set slow_states [recovery_states [grid_traces $tables(slow) $record_stop]]
 for {set k $warmup} {$k < $warmup + $points} {incr k} {
@@ -795,7 +910,7 @@ set program [file join $directory model.vvp]
 if {[catch {exec iverilog -g2012 -o $program {*}$sources 2>@1} message]} {
     fail "iverilog: $message"
 }
-proc model_record {name length bin noise at {parameters ""}} {
+proc model_record {name length bin noise at {parameters ""} {clock {}}} {
     global program seed
     if {$parameters eq ""} {
         set parameters $::parameters
@@ -804,7 +919,7 @@ proc model_record {name length bin noise at {parameters ""}} {
     file delete -force $path $name.txt
     if {[catch {
         exec vvp -n $program +params=$parameters +out=$path +points=$length +bin=$bin +noise=$noise +seed=$seed \
-            +strobe=$at 2>@1
+            +strobe=$at {*}$clock 2>@1
     } message]} {
         fail "$name: the model record failed: $message"
     }
@@ -833,6 +948,14 @@ foreach name $records {
     }
     set spectrum(model_$name) $result
 }
+set clock_1m [list +period=[fmt $period_1m] +track=[fmt $track_1m]]
+foreach name {fast_1m fast_1m_start} at [list $strobe_1m $hold_start_1m] {
+    set record(model_$name) [model_record model_$name $points $fast_bin 0 $at "" $clock_1m]
+    if {[catch {dft::analyze $record(model_$name) $points $fast_bin} result]} {
+        fail "model $name record: $result"
+    }
+    set spectrum(model_$name) $result
+}
 set record(model_long) [model_record model_4096 $long_points $long_bin 1 $strobe]
 if {[catch {dft::analyze $record(model_long) $long_points $long_bin} result]} {
     fail "model_4096: $result"
@@ -840,11 +963,15 @@ if {[catch {dft::analyze $record(model_long) $long_points $long_bin} result]} {
 set spectrum(model_long) $result
 foreach variant {no_recovery order_4} {
     set listed {}
-    foreach name $records {
+    foreach name [concat $records fast_1m] {
         lassign [split $name _] speed when
         set bin [set ${speed}_bin]
-        set samples [model_record model_${variant}_$name $points $bin 0 [expr {$when eq "mid" ? $strobe : $hold_start}] \
-            [file join $directory model_$variant.params]]
+        if {$when eq "1m"} {
+            set timing [list $strobe_1m [file join $directory model_$variant.params] $clock_1m]
+        } else {
+            set timing [list [expr {$when eq "mid" ? $strobe : $hold_start}] [file join $directory model_$variant.params]]
+        }
+        set samples [model_record model_${variant}_$name $points $bin 0 {*}$timing]
         if {[catch {dft::analyze $samples $points $bin} result]} {
             fail "model $variant $name record: $result"
         }
@@ -856,19 +983,23 @@ foreach variant {no_recovery order_4} {
 puts [format "model records %.1f s" [expr {([clock milliseconds] - $start) / 1000.0}]]
 
 foreach source {transistor model} {
-    set rows {}
-    set k $warmup
-    foreach value $record(${source}_fast_mid) {
-        lappend rows [list $k [fmt $value]]
-        incr k
+    foreach name {fast_mid fast_1m} file {128 128_1m} {
+        if {![info exists record(${source}_$name)]} continue
+        set rows {}
+        set k $warmup
+        foreach value $record(${source}_$name) {
+            lappend rows [list $k [fmt $value]]
+            incr k
+        }
+        write_table ${source}_$file.txt {clock held_v} $rows
     }
-    write_table ${source}_128.txt {clock held_v} $rows
 }
 
 # spurs of every 128-point record, the worst five each
-foreach name $records {
+foreach name [concat $records fast_1m fast_1m_start] {
     set bin [set [lindex [split $name _] 0]_bin]
     foreach source {transistor model} {
+        if {![info exists record(${source}_$name)]} continue
         set spurs {}
         set b 1
         foreach level [dft::relative $record(${source}_$name) $points $bin] {
@@ -881,12 +1012,147 @@ foreach name $records {
         foreach spur [lrange [lsort -real -decreasing -index 1 $spurs] 0 4] {
             lappend listed [format "bin %d %.1f" {*}$spur]
         }
-        puts [format "%-10s %-10s sfdr %6.2f dBc, sndr %6.2f dB, spurs in dBc: %s" $source $name \
+        puts [format "%-10s %-13s sfdr %6.2f dBc, sndr %6.2f dB, spurs in dBc: %s" $source $name \
             [dict get $spectrum(${source}_$name) sfdr_dbc] [dict get $spectrum(${source}_$name) sndr_db] [join $listed {, }]]
     }
 }
 puts [format "model_4096 sfdr %.2f dBc in bin %d, sndr %.2f dB" [dict get $spectrum(model_long) sfdr_dbc] \
     [dict get $spectrum(model_long) spur_bin] [dict get $spectrum(model_long) sndr_db]]
+
+# the model in Icarus on given clk edges {time level ...} and input changes
+# {time p n}, the first at time 0; returns the p side's drift over each hold
+# {from to} in V/s
+proc model_replay {name edges changes holds} {
+    global replay_program parameters
+    set events {}
+    foreach {t level} $edges {
+        lappend events [list $t clk $level]
+    }
+    foreach change $changes {
+        lappend events [list [lindex $change 0] inputs [lrange $change 1 2]]
+    }
+    set clk 0
+    lassign [lindex $changes 0] start p n
+    set rows {}
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event t kind value
+        if {$kind eq "clk"} {
+            set clk $value
+        } else {
+            lassign $value p n
+        }
+        lappend rows [list [fmt $t] $clk [fmt $p] [fmt $n]]
+    }
+    write_table $name.events {time_s clk inp_v inn_v} $rows
+    set rows {}
+    foreach hold $holds {
+        foreach t $hold {
+            lappend rows [list [fmt $t]]
+        }
+    }
+    write_table $name.reads {time_s} $rows
+    file delete -force $name.out
+    if {[catch {
+        exec vvp -n $replay_program +params=$parameters +events=$name.events +reads=$name.reads +out=$name.out 2>@1
+    } message]} {
+        fail "$name: the model replay failed: $message"
+    }
+    set channel [open $name.out r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != 2 * [llength $holds]} {
+        fail "$name: the model wrote [llength $lines] reads, expected [expr {2 * [llength $holds]}]"
+    }
+    set drifts {}
+    foreach {first second} $lines hold $holds {
+        lassign $hold a b
+        set start [lindex $first 1]
+        set end [lindex $second 1]
+        if {![string is double -strict $start] || ![string is double -strict $end]} {
+            fail "$name: garbled reads \"$first\" and \"$second\""
+        }
+        lappend drifts [expr {($end - $start) / ($b - $a)}]
+    }
+    return $drifts
+}
+
+# p side's drift over each hold {from to} in V/s, of the transistors and of the
+# fitted leakage and recovery on their own levels
+proc hold_drifts {table stop holds} {
+    global leak center
+    set states [recovery_states [grid_traces $table $stop]]
+    set measured {}
+    set fitted {}
+    foreach hold $holds {
+        lassign $hold a b
+        set start [value_at $table outp $a]
+        lappend measured [expr {([value_at $table outp $b] - $start) / ($b - $a)}]
+        set leakage [expr {[fit::evaluate2 $leak $start $start $center] * ($b - $a)}]
+        lappend fitted [expr {($leakage + [recovery_drift $states p $a $b]) / ($b - $a)}]
+    }
+    list $measured $fitted
+}
+
+proc rates {values} {
+    join [lmap value $values {format %.2f $value}] {, }
+}
+
+proc worst_miss {model measured} {
+    set worst 0.0
+    foreach a $model b $measured {
+        set worst [expr {max($worst, abs($a - $b))}]
+    }
+    return $worst
+}
+
+# rate change, at tt: the step's own 250 kS/s hold, then every 1 MS/s hold,
+# against the same step held at 250 kS/s
+if {$transistors_1m} {
+    set replay_program [file join $directory replay.vvp]
+    if {[catch {exec iverilog -g2012 -o $replay_program {*}$replay_sources 2>@1} message]} {
+        fail "iverilog: $message"
+    }
+    set holds_250k {}
+    set edges_250k {}
+    for {set k 0} {$k < $rate_step + 5} {incr k} {
+        lappend edges_250k [expr {$k * $period + 101e-9}] 1 [clock_edge $k] 0
+        if {$k >= $rate_step} {
+            lappend holds_250k [list [expr {$k * $period + [lindex $recovery_windows 0 0]}] \
+                [expr {$k * $period + [lindex $recovery_windows end 1]}]]
+        }
+    }
+    set holds_rate [lrange $holds_250k 0 0]
+    set edges_rate [lrange $edges_250k 0 [expr {4 * ($rate_step + 1) - 1}]]
+    for {set j 0} {$j < $rate_fast_clocks} {incr j} {
+        set base [expr {$rate_start + $j * $period_1m}]
+        lappend edges_rate [expr {$base + 101e-9}] 1 [expr {$base + 101e-9 + $track_1m}] 0
+        lappend holds_rate [list [expr {$base + [lindex $rate_window 0]}] [expr {$base + [lindex $rate_window 1]}]]
+    }
+    set changes [list [list 0 [expr {$center + $rate_before / 2.0}] [expr {$center - $rate_before / 2.0}]] \
+        [list [expr {$rate_change + $edge / 2.0}] [expr {$center + $rate_after / 2.0}] [expr {$center - $rate_after / 2.0}]]]
+
+    lassign [hold_drifts $recovery_table $recovery_stop $holds_250k] measured_250k fitted_250k
+    set icarus_250k [model_replay replay_250k $edges_250k $changes $holds_250k]
+    set rate_table [read_run rate $rate_stop]
+    lassign [hold_drifts $rate_table $rate_stop $holds_rate] measured_rate fitted_rate
+    set icarus_rate [model_replay replay_rate $edges_rate $changes $holds_rate]
+
+    puts "model in Icarus on the same step at 250 kS/s, holds 1 to 5, p side: [rates $icarus_250k] uV/us"
+    puts "drift after the step from $rate_before to $rate_after V at 250 kS/s and clocks at 1 MS/s from the end of its hold,\
+ holds 1 to [llength $holds_rate] (the first at 250 kS/s), p side, in uV/us:"
+    puts "  transistors        [rates $measured_rate]"
+    puts "  model with leakage [rates $fitted_rate]"
+    puts "  model in Icarus    [rates $icarus_rate]"
+    set rows {}
+    foreach hold $holds_rate a $measured_rate b $fitted_rate c $icarus_rate {
+        lappend rows [list [fmt [lindex $hold 0]] [fmt [lindex $hold 1]] [fmt $a] [fmt $b] [fmt $c]]
+    }
+    write_table rate_change.txt {from_s to_s transistor_uv_per_us fitted_uv_per_us icarus_uv_per_us} $rows
+    set miss_250k [worst_miss $icarus_250k $measured_250k]
+    set miss_rate [worst_miss $icarus_rate $measured_rate]
+    puts [format "worst miss of the model, in uV/us: %.2f fitted and %.2f in Icarus at 250 kS/s, %.2f and %.2f across the rate change" \
+        [worst_miss $fitted_250k $measured_250k] $miss_250k [worst_miss $fitted_rate $measured_rate] $miss_rate]
+}
 
 set leak_values {}
 foreach h {0.2 1.0} {
@@ -907,6 +1173,16 @@ puts [format "sfdr_delta_slow_db = %.3f" [expr {abs([dict get $spectrum(model_sl
     - [dict get $spectrum(transistor_slow_mid) sfdr_dbc])}]]
 puts [format "sfdr_delta_hold_start_db = %.3f" [expr {abs([dict get $spectrum(model_fast_start) sfdr_dbc] \
     - [dict get $spectrum(transistor_fast_start) sfdr_dbc])}]]
+puts [format "sfdr_model_1m_dbc = %.3f" [dict get $spectrum(model_fast_1m) sfdr_dbc]]
+puts [format "sfdr_hold_start_model_1m_dbc = %.3f" [dict get $spectrum(model_fast_1m_start) sfdr_dbc]]
+if {$transistors_1m} {
+    puts [format "sfdr_transistor_1m_dbc = %.3f" [dict get $spectrum(transistor_fast_1m) sfdr_dbc]]
+    puts [format "sfdr_hold_start_transistor_1m_dbc = %.3f" [dict get $spectrum(transistor_fast_1m_start) sfdr_dbc]]
+    puts [format "sfdr_delta_1m_db = %.3f" [expr {abs([dict get $spectrum(model_fast_1m) sfdr_dbc] \
+        - [dict get $spectrum(transistor_fast_1m) sfdr_dbc])}]]
+    puts [format "drift_miss_250k_uv_per_us = %.3f" $miss_250k]
+    puts [format "drift_miss_rate_change_uv_per_us = %.3f" $miss_rate]
+}
 puts [format "sndr_db = %.3f" [dict get $spectrum(model_long) sndr_db]]
 puts [format "c_hold_pf = %.4f" [expr {$c_hold * 1e12}]]
 puts [format "t_bot_ns = %.4f" [expr {$t_bot * 1e9}]]

@@ -391,6 +391,10 @@ test wires-6.1 {the stress bench's decks include the top level and its wire load
 
 test wires-6.2 {the model bench's decks include the top level and its wire loads} -body {
     bench_decks model.tcl SIGNOFF_TEMP=27
-} -result {droop {toplevel.spice wires.spice} fast {toplevel.spice wires.spice} recovery {toplevel.spice wires.spice} slow {toplevel.spice wires.spice} stair {toplevel.spice wires.spice} track {toplevel.spice wires.spice}}
+} -result {droop {toplevel.spice wires.spice} fast {toplevel.spice wires.spice} fast_1m {toplevel.spice wires.spice} rate {toplevel.spice wires.spice} recovery {toplevel.spice wires.spice} slow {toplevel.spice wires.spice} stair {toplevel.spice wires.spice} track {toplevel.spice wires.spice}}
+
+test wires-6.3 {away from tt the model bench writes no 1 MS/s or rate change deck} -body {
+    dict keys [bench_decks model.tcl {SIGNOFF_TEMP=-20 SIGNOFF_CORNER=slow}]
+} -result {droop fast recovery slow stair track}
 
 cleanupTests

@@ -141,6 +141,12 @@ Model at slow
 Recovery of the comparator fixture in the model
    Four forms of the fixture's recovery failed before the present one. A linear state with two time constants, driven by a table of the held difference, left 10 of 24 uV rms even when fitted on the 61/128 fs record itself, and fitted on the staircase and droop runs it predicted the slow record worse than no term at all, because the turn-off is fast while the recovery is a slow creep. An asymmetric pair of exponentials with an instant reset left 18 of 24 uV rms. A state of the logarithm of the time since turn-off, fitted on steps made in hold, fitted those steps within 0.34 uV but predicted 93.5 against 89.7 dBc at slow, and steps at seven times inside track still gave 93.6 dBc, because in a record the gate keeps moving after the turn-off and drags the floating drain with it. The model now moves that state with every change of the side's own level (the coupling term), and it is fitted on a run with excursions inside track. It agrees within 0.84, 0.72 and 0.25 dB at tt, slow and fast (runs/model_sfdr_sources.txt). Of the state's two time constants only the off one is resolved: the on one sits at the fit's lower bound of 20 ns at every corner, below which it trades with the centre of the turn-off, and at tt the model's drift from the third hold after a step on is about 1 uV/us short of the transistors'.
 
+Recovery kicked by a device turning on
+   At 1 MS/s the model read 90.29 dBc against 86.26 dBc on the transistors at tt (4.04 dB, model bench), against the 3 dB row. The recovery state's coupling acted on every change of a side's level, also on a rise that turns the fixture's device on, and the state then took about 200 ns to reset, which at 1 MS/s runs into the hold: the model's held value moved by up to 85 uV in the first 120 ns, against 25 uV on the transistors. Two other repairs were tried and not kept. A tau_on fixed at 100, 200 or 400 ns raised the fit's rms to about 12 uV, and the model's SFDR fell to 10 to 20 dBc. A 1 MS/s run added to the recovery fit brought the agreement to 2.2 to 2.7 dB but raised the rms to 2.1 to 2.5 uV and worsened the step tails. The coupling now scales with the share of the device that is off, because an on device's drain is held by its load, and the fit's rms fell at every corner (1.155 to 1.115 uV at tt). The row read 2.83 dB at tt (``signoff sim``, before the trk driver's PMOS grew from 1 um to 1.25 um) and reads 3.006 dB in the CI run at commit 4ea5036, so it stands in signoff/pending: the transistors keep the third harmonic at -86.3 dBc through the 1 MS/s hold, and the model's recovery lowers it to -89.3 dBc, because its drift is deeper and wider than the transistors' while the device is partly on.
+
+Recovery fit in the wrong basin at fast
+   With the gated coupling, the recovery fit at fast started its simplex from the coarse grid's best point alone and ended at 4.70 uV rms with negative coupling and gain, and the model drifted 2.1 uV/us on the first hold after a step against 14.0 on the transistors. The grid now holds a tau_off of 0.5 us, and the simplex runs from the best three grid points.
+
 Faults
 ------
 

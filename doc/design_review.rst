@@ -140,7 +140,7 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The clkgen bench loaded trk with 12 fF and bot with 26 fF, while the drawn core presents about 48 fF and 32 fF. With that load the slowest edge at slow read 1.09 ns against the 1 ns row.
      - Serious
      - The clkgen bench loads its phases with the core, instantiated at deck level so that signoff substitutes the extracted core, and clkgen's drivers are sized for that load.
-     - clkgen rows at every corner (benches/clkgen.sp, which now instantiates clkgen and the core with the top level's wire loads and the comparator fixture) and at the crossings (runs/crossings.txt). The extracted core puts 36.5 fF of wiring on trk but only 2.4 fF on bot, so the 1.09 ns read with a fixed 32 fF on bot did not arise, and clkgen's drivers were left as they were. With clkgen drawn and its wiring extracted, the slowest edge reads 0.92 ns at slow (bot rising), after the first drawn cell missed at 1.08 ns (doc/failures.rst). The crossings have not been rerun on the drawn clkgen.
+     - clkgen rows at every corner (benches/clkgen.sp, which now instantiates clkgen and the core with the top level's wire loads and the comparator fixture) and at the crossings (runs/crossings.txt). The extracted core puts 36.5 fF of wiring on trk but only 2.4 fF on bot, so the 1.09 ns read with a fixed 32 fF on bot did not arise, and clkgen's drivers were left as they were. With clkgen drawn and its wiring extracted, the first drawn cell missed at 1.08 ns at slow, and the next at 1.05 ns with ss devices at 1.08 V and 85 C (trk rising). Both were fixed in the layout and the trk driver's PMOS (doc/failures.rst), and ``make crossings`` at commit bfc314b reads the slowest edge at 0.96 ns there.
    * - R22
      - No planted slip reached the stress row. The no_protection patch holds the gate at vdd through the clamp on mid, so stress moves by under 1 mV.
      - Serious
@@ -165,12 +165,12 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The stress margin at slow is trk_n dipping through its coupling to trk at the sampling edge, and a faster trk fall for the real load adds an estimated 3 to 10 mV against 5.7 mV of margin.
      - Minor
      - Only the edge that misses its row is sped up, and the stress bench is rerun at slow and at ss, 1.08 V, 85 C.
-     - stress bench at every corner and at the crossings (runs/crossings.txt), including ss, 1.08 V, 85 C. Since clkgen was not resized, the trk edge did not change. The breakpoints through the clock edges did move the stress figures up by 1 to 3 mV, because the earlier ones were under-resolved (doc/failures.rst). With clkgen drawn the stress bench reads 45.4 mV at slow and 39.8 mV at fast, both on clkgen devices in the enable case (xclk.x18 and xclk.x10 of the extracted netlist), and read 38.3 mV at ss, 1.08 V, 85 C before the top level's wiring came from the extracted macro.
+     - stress bench at every corner and at the crossings (runs/crossings.txt), including ss, 1.08 V, 85 C. Since clkgen was not resized, the trk edge did not change. The breakpoints through the clock edges did move the stress figures up by 1 to 3 mV, because the earlier ones were under-resolved (doc/failures.rst). With clkgen drawn, the trk driver's PMOS at 1.5 um for the crossing's edge kicked botx 49 mV over vdd at fast, as this finding warned, and at 1.25 um the stress bench reads under 46 mV at every corner and crossing (README, runs/crossings.txt).
    * - R27
      - A memory term keyed to the previous sample cannot carry the comparator fixture's recovery, which drifts 13.8, 6.4, 4.3, 3.4 and 2.8 uV/us over the five holds after one level change.
      - Minor
      - The recovery is a state of the model that persists across samples, with two time constants in seconds fitted on the step run, and the model is held to 3 dB at slow and fast as well.
-     - The model bench at every corner, with the project's row model_agreement_extremes at slow and fast beside the locked row at tt. The recovery state, its fit and the record with each term left out are in runs/model_sfdr_sources.txt. Only one of the two time constants is resolved by the fit (doc/failures.rst). The check at 1 MS/s and across a rate change comes with the 1 MS/s mode.
+     - The model bench at every corner, with the project's row model_agreement_extremes at slow and fast beside the locked row at tt. The recovery state, its fit and the record with each term left out are in runs/model_sfdr_sources.txt. Only one of the two time constants is resolved by the fit (doc/failures.rst). At 1 MS/s the row model_agreement_1m compares the model with the transistors at tt, and the bench prints the drift across a change from 250 kS/s to 1 MS/s on both (runs/model_sfdr_sources.txt), after the recovery coupling was gated by the share of the device that is off (doc/failures.rst).
    * - R28
      - Integrator figures recorded before the redraw of clkgen and the 1 MS/s mode go stale, and nothing compares committed model parameter files with what the model bench writes.
      - Minor

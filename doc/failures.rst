@@ -76,7 +76,7 @@ Column beside the input gate
    Moving devices between the rows twice put the input device's gate column beside a long column from the upper row (first xcharge's vdd, then xboost's boost_gate), each adding about 1 fF to the gate. xinput now sits under the main switch's gate, so that their gate columns meet.
 
 Power at the fast corner
-   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. With the core extracted and clkgen a schematic the design read 0.094 uW at slow, 0.131 uW at tt and 0.247 uW at fast (power bench). trkb's output stage and its break-before-make were then removed, and clkgen was drawn, whose own wiring (11.7 fF on trk, 3.7 fF on bot and the gate nodes) costs more than trkb saved. The design as built reads 0.104 uW at slow, 0.141 uW at tt and 0.252 uW at fast, clkgen 0.129 uW and the core 0.123 uW of it at fast (power bench, clkgen and core extracted), so the target is missed at fast and stands in signoff/pending.
+   The extracted core raised power at fast from 0.199 uW (schematic) to 0.262 uW (power bench), against a target of 0.2 uW at every corner. Split by supply, clkgen drew 133 nW (32 nW with en low) and the core 129 nW (56 nW with en low). Gate tunnelling is most of the idle part: an NMOS gate in inversion tunnels 4.8 nA/um2 at ff and 85 C, and the bootswitch's MOS capacitors and its long resistor device sit with their gates high. Three changes to clkgen were tried. MIM hold capacitors with smaller delay loads and longer delay resistors cut clkgen to 70 nW but collapsed the guard times (bot to trk -0.02 ns), because a long PMOS resistor shares its channel charge onto a small load. Plain second delay stages with the original first stages gave 0.246 uW but let the floating nodes of the bot window be kicked 61 mV past the rails. MIM capacitors in place of the five NMOS hold capacitors alone kept every clkgen row and its stress margin and gave 0.252 uW at fast (clkgen bench 92 nW with 16 nW of leakage, against 103 and 26). It was undone, because at slow the operating points of the startup bench and of the stress bench's start-up case then failed through gmin and source stepping. The nodes that those capacitors hold float in DC whenever their gates are off, and the NMOS gates had given them a path. The rest is set by the core: the wiring on trk, the two inverses of trk in each switch with their NMOS gate capacitors and the long NMOS resistor with its gate on vdd, and a crowbar of about 2 ns through xrelease_trk, xrelease_mid, xfollow_gate and xreset while the gate falls. Releasing the boost gate on the gate instead of mid closes that path, but xboost then stays on longer and C_B loses more charge, and the bootswitch bench read 0.149 pJ a hold edge at tt against 0.114 pJ, so the release stays on mid. Moving trk away from its inverses in the drawn switch cut its wiring from 45 to 36 fF. With the core extracted and clkgen a schematic the design read 0.094 uW at slow, 0.131 uW at tt and 0.247 uW at fast (power bench). trkb's output stage and its break-before-make were then removed, and clkgen was drawn, whose own wiring (11.7 fF on trk, 3.7 fF on bot and the gate nodes) costs more than trkb saved. The design as built reads 0.103 uW at slow, 0.141 uW at tt and 0.252 uW at fast, clkgen 0.129 uW and the core 0.122 uW of it at fast (power bench, clkgen and core extracted), so the target is missed at fast and stands in signoff/pending.
 
 Drawn clock generator
 ---------------------
@@ -85,7 +85,7 @@ bot edge paced by its wiring
    The first drawn clkgen raised bot in 1.08 ns at slow against the 1 ns edge row, and trk in 0.96 ns (clkgen bench, extracted clkgen and core). bot carried 7.4 fF of wiring inside the cell, because the track request sat in the middle of its row and bot ran about 15 um along the lower channel, with the trk and bot risers 0.42 um apart. The track request now sits at the right end under the bot driver, the bot pin rises straight from its driver's drain, and the risers are 1.4 um apart. bot wiring fell to 3.7 fF and the edge at slow to 0.94 ns.
 
 Gate columns coupled to their outputs
-   The stress bench read 76.3 mV over vdd at slow with the first drawn clkgen, against 50 mV. Gate and output columns sat 0.22 um apart (about 0.2 fF/um), and gate_late ran beside reqn on adjacent tracks for about 8 um, so at the sampling edge with en falling reqn went 76 mV below vss and gate, window and trkd 60 to 65 mV past the rails. A run with every net-to-net coupling of the cell halved brought all of them under 46 mV. Channel columns now stand 0.75 um from the gate column, gate columns step 0.55 um away from a lone output, and the tracks were reassigned. The stress bench then read 45.7 mV at slow, and the cell grew from 35.8 to 40.7 um wide. With the top level's wiring taken from the extracted macro it reads 45.4 mV at slow and 39.8 mV at fast (CI run at commit a12c345), both on clkgen devices in the enable case, so clkgen now sets the margin to the project's 25 mV target as well as the bootswitch (lower plate dipping at the track edge, above).
+   The stress bench read 76.3 mV over vdd at slow with the first drawn clkgen, against 50 mV. Gate and output columns sat 0.22 um apart (about 0.2 fF/um), and gate_late ran beside reqn on adjacent tracks for about 8 um, so at the sampling edge with en falling reqn went 76 mV below vss and gate, window and trkd 60 to 65 mV past the rails. A run with every net-to-net coupling of the cell halved brought all of them under 46 mV. Channel columns now stand 0.75 um from the gate column, gate columns step 0.55 um away from a lone output, and the tracks were reassigned. The stress bench then read 45.7 mV at slow, and the cell grew from 35.8 to 40.7 um wide. With the top level's wiring taken from the extracted macro it read 45.4 mV at slow and 39.8 mV at fast (CI run at commit a12c345), both on clkgen devices in the enable case, so clkgen also sets the margin to the project's 25 mV target as well as the bootswitch (lower plate dipping at the track edge, above).
 
 trk rise at a hot, low-supply crossing
    ``make crossings`` at commit 0ab2955 read the slowest clkgen edge at 1.05 ns with ss devices at 1.08 V and 85 C, against the 1 ns row (the corners read 0.73, 0.92 and 0.59 ns). It was trk rising, driven by the 1 um PMOS of xtrkbuf2 into 54 fF (48 fF from the core, 6 fF of top-level wire). At 1.5 um, in the schematic and the layout script, trk rose in 0.73 ns there, but the faster edge kicked botx, the bot window's output, 49 mV over vdd through the trk-gated devices of xbot, and the stress bench read 48.5 mV at fast against 39.8 mV before (CI run at commit f4cae08). At 1.25 um trk rises within the 0.96 ns of its falling edge at that crossing, which is now the slowest edge, and the stress bench reads 36.7, 45.2 and 44.4 mV at tt, slow and fast (``signoff sim``).

@@ -267,6 +267,17 @@ proc value_at {table name t} {
     fit::sample {*}[slice $table $name $t $t] $t
 }
 
+# held differences of the strobed clocks, each at offset at into its period
+proc strobed {table clock_period at} {
+    global warmup points
+    set held {}
+    for {set k $warmup} {$k < $warmup + $points} {incr k} {
+        set t [expr {$k * $clock_period + $at}]
+        lappend held [expr {[value_at $table outp $t] - [value_at $table outn $t]}]
+    }
+    return $held
+}
+
 # a phase falling mid-swing near the clk edge of clock k
 proc falling {table name k} {
     falling_near $table $name [clock_edge $k]
@@ -750,11 +761,7 @@ foreach name $records {
     set table $tables($speed)
     set bin [set ${speed}_bin]
     set at [expr {$when eq "mid" ? $strobe : $hold_start}]
-    set held {}
-    for {set k $warmup} {$k < $warmup + $points} {incr k} {
-        set t [expr {$k * $period + $at}]
-        lappend held [expr {[value_at $table outp $t] - [value_at $table outn $t]}]
-    }
+    set held [strobed $table $period $at]
     set record(transistor_$name) $held
     if {[catch {dft::analyze $held $points $bin} result]} {
         fail "transistor $name record: $result"
@@ -767,11 +774,7 @@ foreach name $records {
 if {$transistors_1m} {
     set table_1m [read_run fast_1m $record_stop_1m]
     foreach name {fast_1m fast_1m_start} at [list $strobe_1m $hold_start_1m] {
-        set held {}
-        for {set k $warmup} {$k < $warmup + $points} {incr k} {
-            set t [expr {$k * $period_1m + $at}]
-            lappend held [expr {[value_at $table_1m outp $t] - [value_at $table_1m outn $t]}]
-        }
+        set held [strobed $table_1m $period_1m $at]
         set record(transistor_$name) $held
         if {[catch {dft::analyze $held $points $fast_bin} result]} {
             fail "transistor $name record: $result"

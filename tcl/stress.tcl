@@ -23,22 +23,29 @@ namespace eval stress {
     }
 
     # stimulus timing at each clock rate: the clock include of benches/, the
-    # input swap (delay, width, period), en edges as time and new level, and
-    # the stop time of each case
+    # input swap (delay, width, period), en edges of the enable and runt cases
+    # as time and new level, and the stop time of each case
     # at 1 MS/s every case runs at least as many clocks as at 250 kS/s, and the
     # power-up ramp keeps its 1 us, so it spans the first clock
+    # The runt case starts with en low and opens a gate pulse of a few ns at
+    # every clk edge: en rises 1 to 6 ns before clk falls and falls 1 to 4 ns
+    # after clk rises, in turn, with one fall in mid-hold to start low again.
     variable rates {
         250k {
             clock clock.spice
             swap {3.1u 3.998u 8u}
             enable {2.099e-6 0 4.101e-6 {{vdd}} 6.101e-6 0 8.099e-6 {{vdd}}}
-            stop {powerup 13u startup 10u steps 17u enable 13u}
+            runt {2.099e-6 {{vdd}} 4.101e-6 0 6.098e-6 {{vdd}} 8.102e-6 0 10.097e-6 {{vdd}}
+                12.103e-6 0 14.096e-6 {{vdd}} 16.104e-6 0 18.095e-6 {{vdd}} 19.1e-6 0 22.094e-6 {{vdd}}}
+            stop {powerup 13u startup 10u steps 17u enable 13u runt 23u}
         }
         1m {
             clock clock_1m.spice
             swap {0.725u 0.998u 2u}
             enable {0.349e-6 0 1.101e-6 {{vdd}} 1.351e-6 0 2.099e-6 {{vdd}}}
-            stop {powerup 4u startup 2.5u steps 4.5u enable 3.5u}
+            runt {0.349e-6 {{vdd}} 1.101e-6 0 1.348e-6 {{vdd}} 2.102e-6 0 2.347e-6 {{vdd}}
+                3.103e-6 0 3.346e-6 {{vdd}} 4.104e-6 0 4.345e-6 {{vdd}} 4.725e-6 0 5.344e-6 {{vdd}}}
+            stop {powerup 4u startup 2.5u steps 4.5u enable 3.5u runt 6u}
         }
     }
 }
@@ -623,19 +630,25 @@ proc stress::cases {rate discharged} {
         inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop steps] start {}]
 
     # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
-    set enable "pwl(0 {vdd}"
-    set level "{vdd}"
-    set edges {}
-    foreach {time next} [dict get $timing enable] {
-        append enable [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
-        set level $next
-        lappend edges $time
+    # in the runt case, en rises shortly before clk falls and falls shortly after it rises
+    foreach {name level} {enable {{vdd}} runt 0} {
+        set edges [dict get $timing $name]
+        dict set cases $name [dict create \
+            supply "{vdd}" enable [enable_source $level $edges] edges [dict keys $edges] \
+            inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop $name] start {}]
     }
-    append enable ")"
-    dict set cases enable [dict create \
-        supply "{vdd}" enable $enable edges $edges \
-        inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop enable] start {}]
     return $cases
+}
+
+# pwl text of en from a start level and its edges, each a start time and the
+# new level, with 2 ns ramps
+proc stress::enable_source {level edges} {
+    set text "pwl(0 $level"
+    foreach {time next} $edges {
+        append text [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
+        set level $next
+    }
+    return "$text)"
 }
 
 # deck text of one case; includes names the header, cells, top, wires, load,

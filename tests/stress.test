@@ -737,7 +737,7 @@ test stress-10.1 {the 250 kS/s cases keep their stimulus} -body {
         }
     }
     list [dict keys $cases] $differences
-} -result {{powerup startup steps enable} {}}
+} -result {{powerup startup steps enable runt} {}}
 
 test stress-10.2 {the 250 kS/s enable deck is written as before} -body {
     set includes [dict create header h.spice cells c.spice top t.spice wires w.spice load l.spice \
@@ -795,6 +795,44 @@ test stress-10.4 {en edges lie 1 ns before and after both clk edges at either ra
     list [enable_placement 250k] [enable_placement 1m]
 } -result {{{fall before falling} {rise after rising} {fall after falling} {rise before rising}} {{fall before falling} {rise after rising} {fall after falling} {rise before rising}}}
 
+# each en edge of a rate's runt case as {rise|fall N before|after rising|falling},
+# N in whole ns from the nearest clk edge, or {rise|fall in track|hold} where
+# none lies within 20 ns
+proc runt_placement {rate} {
+    set timing [stress::timing $rate]
+    set edges [clock_edges [dict get $timing clock] 1e-4]
+    set placement {}
+    foreach {time level} [dict get $timing runt] {
+        set kind [expr {$level eq "0" ? "fall" : "rise"}]
+        set found [list $kind in track]
+        foreach edge $edges {
+            lassign $edge start clock
+            set offset [expr {($time - $start) * 1e9}]
+            if {abs($offset) < 20} {
+                set found [list $kind [expr {round(abs($offset))}] [expr {$offset < 0 ? "before" : "after"}] \
+                    [expr {$clock eq "rise" ? "rising" : "falling"}]]
+                break
+            }
+            if {$start < $time && $clock eq "fall"} {
+                set found [list $kind in hold]
+            } elseif {$start < $time} {
+                set found [list $kind in track]
+            }
+        }
+        lappend placement $found
+    }
+    return $placement
+}
+
+test stress-10.10 {the runt case opens gate pulses of 1 to 6 ns at either rate} -body {
+    list [runt_placement 250k] [runt_placement 1m]
+} -result [lrepeat 2 {{rise 1 before falling} {fall 1 after rising} {rise 2 before falling} {fall 2 after rising} {rise 3 before falling} {fall 3 after rising} {rise 4 before falling} {fall 4 after rising} {rise 5 before falling} {fall in hold} {rise 6 before falling}}]
+
+test stress-10.11 {the runt case starts with en low and holds each level between its edges} -body {
+    set setup [dict get [stress::cases 250k {}] runt]
+    list [lrange [dict get $setup edges] 0 2] [string range [dict get $setup enable] 0 66] [dict get $setup stop]
+} -result {{2.099e-6 4.101e-6 6.098e-6} {pwl(0 0 2.0990e-06 0 2.1010e-06 {vdd} 4.1010e-06 {vdd} 4.1030e-06 0} 23u}
+
 test stress-10.5 {en edge points follow the en edges of the 1 MS/s enable case} -body {
     set setup [dict get [stress::cases 1m {}] enable]
     list [dict get $setup edges] [dict get $setup enable]
@@ -824,7 +862,7 @@ test stress-10.7 {every 1 MS/s case covers as many clock periods as its 250 kS/s
         lappend report $name [expr {$ratio >= 1.0 && $ratio <= 2.0}]
     }
     return $report
-} -result {powerup 1 startup 1 steps 1 enable 1}
+} -result {powerup 1 startup 1 steps 1 enable 1 runt 1}
 
 test stress-10.8 {an unknown rate fails} -body {
     stress::cases 2m {}

@@ -45,14 +45,16 @@ namespace eval clkgen {
         {xtrkd_hold 1 0.5 vss trkd vss rail rail}
         {xtrkbuf2_xp 1.25 0.2 trk trkd vdd ch rail}
         {xtrkbuf2_xn 0.4 0.13 trk trkd vss ch rail}
-        {xreq_xpc 0.15 0.2 reqn trk xreq_mid ch ch}
-        {xreq_xnc 0.15 0.13 xreq_low trk vss ch rail}
+        {xreq_xpb 0.15 0.2 reqn trk xreq_mid ch ch}
+        {xreq_xnb 0.15 0.13 xreq_low trk vss ch rail}
         {xreq_xpa 0.15 0.2 reqn gate_late vdd ch rail}
         {xreq_xna 0.15 0.13 reqn gate_late xreq_low ch ch}
         {xreq_xhold_low 1 0.5 vdd xreq_low vdd rail rail}
         {xreq_xhold_mid 1 0.5 vss xreq_mid vss rail rail}
-        {xreq_xpb 0.15 0.2 xreq_mid bot vdd ch rail}
-        {xreq_xnb 0.15 0.13 xreq_low bot vss ch rail}
+        {xreq_xpd 0.15 0.2 xreq_mid gate vdd ch rail}
+        {xreq_xnc 0.15 0.13 xreq_low gate xreq_stack ch join}
+        {xreq_xpc 0.15 0.2 xreq_mid bot vdd ch rail}
+        {xreq_xnd 0.15 0.13 xreq_stack bot vss join rail}
     }
 
     variable upper_pair {
@@ -68,14 +70,12 @@ namespace eval clkgen {
         {xd2b_xn 0.15 0.13 trk_late d2a vss ch rail}
         {xd2b_xload 1 1 vdd trk_late vdd rail rail}
         -
-        {xbot_xpa 0.15 0.2 botx gaten vdd ch rail}
-        {xbot_xna 0.15 0.13 botx gaten xbot_low ch ch}
-        {xbot_xpb 0.15 0.2 xbot_mid trk vdd ch rail}
-        {xbot_xnb 0.15 0.13 xbot_low trk vss ch rail}
-        {xbot_xpc 0.15 0.2 botx trk_late xbot_mid ch ch}
-        {xbot_xnc 0.15 0.13 xbot_low trk_late xbot_stack ch join}
-        {xbot_xpd 0.15 0.2 botx window xbot_mid ch ch}
-        {xbot_xnd 0.15 0.13 xbot_stack window vss join rail}
+        {xbot_xpa 0.15 0.2 botx trk_late vdd ch rail}
+        {xbot_xna 0.15 0.13 botx trk_late xbot_mid ch ch}
+        {xbot_xpb 0.15 0.2 botx gaten vdd ch rail}
+        {xbot_xnb 0.15 0.13 xbot_mid gaten vss ch rail}
+        {xbot_xhold 1 0.5 vdd xbot_mid vdd rail rail}
+        -
         {xbotbuf1_xp 0.15 0.2 window botx vdd ch rail}
         {xbotbuf1_xn 0.15 0.13 window botx vss ch rail}
         {xwindow_hold 1 0.5 vdd window vdd rail rail}
@@ -87,27 +87,34 @@ namespace eval clkgen {
     # devices drawn with the drain on the right
     variable flipped {
         xgate_xpb xd1a_xr xd1a_xp xd1a_xn xd1b_xr xd1b_xp xd1b_xn xreq_xpb
-        xreq_xpc xreq_xnc xd2a_xr xd2a_xp xd2a_xn xd2b_xr xd2b_xp xd2b_xn
-        xbot_xpb xbot_xpc
+        xreq_xnb xreq_xpd xd2a_xr xd2a_xp xd2a_xn xd2b_xr xd2b_xp xd2b_xn
+        xbot_xpb
     }
 
     # Metal3 tracks of each channel, lowest first
     # where a column falling from the upper row and one rising from the lower
     # row share an x, the falling one must end on the higher track
+    # A vss track is a shield. gate runs the length of the lower pair above
+    # one, because beside reqn and trk the three kicked each other past the
+    # rails. gaten runs below one in the upper channel, because with trk rising
+    # at the same time its edge kicked d2a past vdd. botx keeps off trk's track.
     variable lower_tracks {
-        {clk gate req xreq_mid}
+        {clk req xreq_mid}
         {en d1a trkd xreq_low}
         {gaten gate_late bot}
         {xgate_mid trk}
         {reqn}
+        {vss}
+        {gate}
     }
 
     variable upper_tracks {
-        {gaten xbot_mid bot}
-        {d2a xbot_low window}
-        {trk_late}
+        {gaten}
+        {vss}
+        {d2a botx}
+        {trk_late bot}
+        {xbot_mid window}
         {trk}
-        {botx}
     }
 
     variable track_pitch 0.6
@@ -586,6 +593,26 @@ proc clkgen::draw {} {
     set trk_x [expr {[lindex $centres(upper) 0] - 1.5}]
     column upper trk $trk_x $top
     pin trk m2 [expr {$trk_x - 0.15}] [expr {$top - 0.6}] [expr {$trk_x + 0.15}] $top
+
+    # vss shields, from the supply column to the last column of the tracks on
+    # either side
+    foreach channel {lower upper} {
+        set rows [dict get $tracks $channel rows]
+        set index [lsearch -exact $rows vss]
+        if {$index < 0} {
+            continue
+        }
+        set reach 0
+        foreach row [lrange $rows [expr {$index - 1}] [expr {$index + 1}]] {
+            foreach net $row {
+                if {$net ne "vss" && [dict exists $columns [list $channel $net]]} {
+                    set reach [tcl::mathfunc::max $reach {*}[dict get $columns [list $channel $net]]]
+                }
+            }
+        }
+        column $channel vss $vss_column $lower_strip
+        dict lappend columns [list $channel vss] $reach
+    }
 
     # tracks
     dict for {key xs} $columns {

@@ -27,24 +27,24 @@ namespace eval stress {
     # as time and new level, and the stop time of each case
     # at 1 MS/s every case runs at least as many clocks as at 250 kS/s, and the
     # power-up ramp keeps its 1 us, so it spans the first clock
-    # The runt case starts with en low and opens a gate pulse of a few ns at
-    # every clk edge: en rises 1 to 6 ns before clk falls and falls 1 to 4 ns
-    # after clk rises, in turn, with one fall in mid-hold to start low again.
+    # The runt case opens a gate pulse of a few ns at clk edges: en falls 1 to
+    # 4 ns after clk rises and rises 1 to 6 ns before clk falls, in turn, with
+    # a fall in mid-hold where two rises follow each other.
     variable rates {
         250k {
             clock clock.spice
             swap {3.1u 3.998u 8u}
             enable {2.099e-6 0 4.101e-6 {{vdd}} 6.101e-6 0 8.099e-6 {{vdd}}}
-            runt {2.099e-6 {{vdd}} 4.101e-6 0 6.098e-6 {{vdd}} 8.102e-6 0 10.097e-6 {{vdd}}
-                12.103e-6 0 14.096e-6 {{vdd}} 16.104e-6 0 18.095e-6 {{vdd}} 19.1e-6 0 22.094e-6 {{vdd}}}
+            runt {0.101e-6 0 2.099e-6 {{vdd}} 4.102e-6 0 6.098e-6 {{vdd}} 8.103e-6 0 10.097e-6 {{vdd}}
+                12.104e-6 0 14.096e-6 {{vdd}} 15.1e-6 0 18.095e-6 {{vdd}} 19.1e-6 0 22.094e-6 {{vdd}}}
             stop {powerup 13u startup 10u steps 17u enable 13u runt 23u}
         }
         1m {
             clock clock_1m.spice
             swap {0.725u 0.998u 2u}
             enable {0.349e-6 0 1.101e-6 {{vdd}} 1.351e-6 0 2.099e-6 {{vdd}}}
-            runt {0.349e-6 {{vdd}} 1.101e-6 0 1.348e-6 {{vdd}} 2.102e-6 0 2.347e-6 {{vdd}}
-                3.103e-6 0 3.346e-6 {{vdd}} 4.104e-6 0 4.345e-6 {{vdd}} 4.725e-6 0 5.344e-6 {{vdd}}}
+            runt {0.101e-6 0 0.349e-6 {{vdd}} 1.102e-6 0 1.348e-6 {{vdd}} 2.103e-6 0 2.347e-6 {{vdd}}
+                3.104e-6 0 3.346e-6 {{vdd}} 3.725e-6 0 4.345e-6 {{vdd}} 4.725e-6 0 5.344e-6 {{vdd}}}
             stop {powerup 4u startup 2.5u steps 4.5u enable 3.5u runt 6u}
         }
     }
@@ -631,10 +631,10 @@ proc stress::cases {rate discharged} {
 
     # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
     # in the runt case, en rises shortly before clk falls and falls shortly after it rises
-    foreach {name level} {enable {{vdd}} runt 0} {
+    foreach name {enable runt} {
         set edges [dict get $timing $name]
         dict set cases $name [dict create \
-            supply "{vdd}" enable [enable_source $level $edges] edges [dict keys $edges] \
+            supply "{vdd}" enable [enable_source "{vdd}" $edges] edges [dict keys $edges] \
             inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop $name] start {}]
     }
     return $cases

@@ -826,12 +826,12 @@ proc runt_placement {rate} {
 
 test stress-10.10 {the runt case opens gate pulses of 1 to 6 ns at either rate} -body {
     list [runt_placement 250k] [runt_placement 1m]
-} -result [lrepeat 2 {{rise 1 before falling} {fall 1 after rising} {rise 2 before falling} {fall 2 after rising} {rise 3 before falling} {fall 3 after rising} {rise 4 before falling} {fall 4 after rising} {rise 5 before falling} {fall in hold} {rise 6 before falling}}]
+} -result [lrepeat 2 {{fall 1 after rising} {rise 1 before falling} {fall 2 after rising} {rise 2 before falling} {fall 3 after rising} {rise 3 before falling} {fall 4 after rising} {rise 4 before falling} {fall in hold} {rise 5 before falling} {fall in hold} {rise 6 before falling}}]
 
-test stress-10.11 {the runt case starts with en low and holds each level between its edges} -body {
+test stress-10.11 {the runt case starts with en high and holds each level between its edges} -body {
     set setup [dict get [stress::cases 250k {}] runt]
-    list [lrange [dict get $setup edges] 0 2] [string range [dict get $setup enable] 0 66] [dict get $setup stop]
-} -result {{2.099e-6 4.101e-6 6.098e-6} {pwl(0 0 2.0990e-06 0 2.1010e-06 {vdd} 4.1010e-06 {vdd} 4.1030e-06 0} 23u}
+    list [lrange [dict get $setup edges] 0 2] [string range [dict get $setup enable] 0 70] [dict get $setup stop]
+} -result {{0.101e-6 2.099e-6 4.102e-6} {pwl(0 {vdd} 1.0100e-07 {vdd} 1.0300e-07 0 2.0990e-06 0 2.1010e-06 {vdd}} 23u}
 
 test stress-10.5 {en edge points follow the en edges of the 1 MS/s enable case} -body {
     set setup [dict get [stress::cases 1m {}] enable]

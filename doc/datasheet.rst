@@ -6,7 +6,7 @@ thrumboot is a differential bootstrapped track-and-hold in IHP SG13G2 at 1.2 V, 
 Design
 ------
 
-Each side is a bootstrapped switch after Abo and Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS pipeline analog-to-digital converter", IEEE Journal of Solid-State Circuits, 1999, section on the bootstrapped switch) with bottom-plate sampling. In track the gate of the main switch (sg13_lv_nmos, 1.5 um by 0.13 um) sits one charged bootstrap capacitor C_B above the input, so its gate-source voltage and with it Ron barely move with the signal. At the falling clk edge the bottom-plate switches open first and freeze the charge on the hold capacitors, so the sampling instant is set by a small grounded NMOS and not by the signal-dependent turn-off of the main switch. About 2 ns later the bootstrapped gates fall and the switches open. In hold C_B is recharged from vdd, and the top plates drive the comparator.
+Each side is a bootstrapped switch after Abo and Gray ("A 1.5-V, 10-bit, 14.3-MS/s CMOS pipeline analog-to-digital converter", IEEE Journal of Solid-State Circuits, 1999, section on the bootstrapped switch) with bottom-plate sampling. In track the gate of the main switch (sg13_lv_nmos, 1.5 um by 0.13 um) sits one charged bootstrap capacitor C_B above the input, so its gate-source voltage and with it Ron barely move with the signal. At the falling clk edge the bottom-plate switches open first and freeze the charge on the hold capacitors, so the sampling instant is set by a small grounded NMOS and not by the signal-dependent turn-off of the main switch. About 3 ns later the bootstrapped gates fall and the switches open. In hold C_B is recharged from vdd, and the top plates drive the comparator.
 
 The hold capacitors are four 0.4 pF cap_cmim units a side in a 2 by 4 common-centroid array, each unit its own instance. The clock generator (clkgen) makes the track phase trk and the bottom-plate phase bot from clk and en, with break-before-make order between them. The sampling core (both switches, the bottom-plate switches and the array), clkgen and the thrumboot macro that joins them are drawn in Magic, and every row is signed off with clkgen and the core extracted.
 
@@ -28,7 +28,7 @@ C_B against Cp
    C_B is a 14 um square cap_cmim of about 300 fF, twelve times the 20 to 25 fF that the gate node carries with its wiring and wells on the extracted layout. With C_B at 10 um square the extracted switch read 0.834 V of gate drive at slow, and the schematic fell below 0.85 V at two hot, low-supply crossings (doc/failures.rst), because the gate wiring and the leakage of the boosted nodes at 85 C both take from C_B.
 
 Body effect
-   Bootstrapping holds the gate-source voltage but not the threshold. The source of the main switch moves with the input, and the body stays at vss, so Vth at a source of 1.0 V is about 0.13 V above its value at zero source voltage. Ron therefore rises with the input, from 679 to 867 ohm between 0.2 and 1.0 V at tt (model bench, below), which no bootstrap can cancel. At 250 kS/s the track time constant of about 2 ns is small enough that this costs little linearity, and the static spurs that remain come from the hold edge.
+   Bootstrapping holds the gate-source voltage but not the threshold. The source of the main switch moves with the input, and the body stays at vss, so Vth at a source of 1.0 V is about 0.13 V above its value at zero source voltage. Ron therefore rises with the input, from 680 to 867 ohm between 0.2 and 1.0 V at tt (model bench, below), which no bootstrap can cancel. At 250 kS/s the track time constant of about 2 ns is small enough that this costs little linearity, and the static spurs that remain come from the hold edge.
 
 Ports
 -----
@@ -58,7 +58,7 @@ Ports
 Timing
 ------
 
-clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot is high, and bot can fall only while trk is high. The guard times below are measured on the clkgen bench (the extracted clkgen loaded by the extracted core and the top level's wiring) in the CI run at commit 4ea5036, mid-swing to mid-swing, the sampling guard by ``signoff run signoff/clkgen.toml`` and the rest by ``signoff run signoff/thrumboot.toml``. clk falling to bot falling, the aperture delay, is t_bot in the model's tables below.
+clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot and the gated clock are high, and bot can fall only once trk has been high for the bot guard delay, so an en edge close to a clk edge shortens a phase or starts none. The guard times below are measured on the clkgen bench (the extracted clkgen loaded by the extracted core and the top level's wiring) in the run at commit 8c4dfa1, mid-swing to mid-swing, the sampling guard by ``signoff run signoff/clkgen.toml`` and the rest by ``signoff run signoff/thrumboot.toml``. clk falling to bot falling, the aperture delay, is t_bot in the model's tables below.
 
 .. list-table::
    :header-rows: 1
@@ -70,24 +70,24 @@ clk high is track. At the falling clk edge bot falls first and floats the lower 
      - fast
    * - bot falling to trk falling (ns)
      - 1 to 10
-     - 2.74
-     - 3.97
-     - 1.97
+     - 3.05
+     - 4.45
+     - 2.23
    * - trk falling to bot rising (ns)
      - at least 2
-     - 5.95
-     - 9.21
-     - 4.23
+     - 5.49
+     - 8.61
+     - 3.86
    * - slowest 10-90% edge of trk and bot (ns)
      - under 1
-     - 0.61
-     - 0.90
+     - 0.60
+     - 0.89
      - 0.50
 
 Performance
 -----------
 
-The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/run`` on a clean clone at commit 4ea5036, with clkgen and the core extracted and the top level's wiring from benches/wires.spice, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power`` at each corner at the same commit, because the row is stated at tt. Every figure here is from the extracted blocks unless the source column says otherwise.
+The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``make signoff`` at commit 8c4dfa1, with clkgen and the core extracted and the top level's wiring from benches/wires.spice, at tt (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -20 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The input is 0.8 V peak differential about 0.6 V from 500 ohm per side, and the comparator's input pair loads outp and outn. The noise bench runs at 85 C at every corner. Power at slow and fast comes from ``signoff sim signoff/thrumboot.toml power`` at each corner at the same commit, because the row is stated at tt. Every figure here is from the extracted blocks unless the source column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -100,15 +100,15 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
      - Source
    * - held error against the input (LSB)
      - at most 1
-     - 0.439
-     - 0.379
-     - 0.507
+     - 0.437
+     - 0.380
+     - 0.502
      - extracted, function bench
    * - SFDR at 61/128 fs, full scale (dBc)
      - at least 68 (74 at tt, stretch)
      - 89.1
-     - 89.5
-     - 89.4
+     - 89.7
+     - 89.8
      - extracted, sfdr bench
    * - sampled noise, differential (uV rms, 85 C)
      - at most 120
@@ -118,9 +118,9 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
      - extracted, noise bench (an estimate from .noise)
    * - offset, mean - 3 sigma to mean + 3 sigma of 30 draws (mV)
      - at most 1.5, mean + 3 sigma
-     - -0.080 to 0.086
-     - -0.067 to 0.075
-     - -0.079 to 0.076
+     - -0.090 to 0.086
+     - -0.088 to 0.088
+     - -0.095 to 0.088
      - extracted, offset bench
    * - droop over a 2 us hold, +FS held, -FS input (mV)
      - at most 1.5 at fast
@@ -130,39 +130,39 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
      - extracted, droop bench
    * - largest device voltage above VDD (mV)
      - at most 50
-     - 36.7
-     - 45.2
-     - 44.4
+     - 34.3
+     - 44.9
+     - 30.7
      - extracted, stress bench
    * - start-up error of the third sample (LSB)
      - at most 1
-     - 0.0030
+     - 0.0031
      - 0.0036
      - 0.0000
      - extracted, startup bench
    * - supply power at 250 kS/s, full-scale sine (uW)
      - at most 1 at tt
-     - 0.141
-     - 0.103
-     - 0.252
+     - 0.146
+     - 0.107
+     - 0.258
      - extracted, power bench
    * - power of clkgen, of the core (uW)
      -
-     - 0.078, 0.063
-     - 0.058, 0.045
-     - 0.129, 0.122
+     - 0.083, 0.063
+     - 0.062, 0.045
+     - 0.136, 0.122
      - extracted, power bench (each block on its own supply node)
    * - held error of the whole macro (LSB)
      - at most 1 (own row, signoff/macro.toml)
-     - 0.439
-     - 0.378
-     - 0.507
+     - 0.438
+     - 0.380
+     - 0.501
      - extracted macro, macro bench, clk and en through 1 kohm
    * - model SFDR minus transistor SFDR, 128 points (dB)
      - at most 3 (slow and fast: own rows)
-     - 0.94
-     - 0.67
-     - 0.07
+     - 0.95
+     - 0.69
+     - 0.22
      - model against extracted, model bench
    * - model SNDR, 4096 points with kT/C noise (dB)
      - at least 70 at tt (stretch)
@@ -183,7 +183,9 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``.ci/ru
      - 0.178
      - schematic with extracted wire loads, bootswitch bench
 
-At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so that the SAR has 750 ns to convert. The mode is selected by the clock alone and nothing in the circuit changes. The rows below are the project's own, in signoff/thrumboot.toml, from the same CI run on the same netlists, each bench a plain deck with the same source impedance, edges and comparator load as its 250 kS/s twin (the stress scan runs as ``tclsh benches/stress.tcl 1m``).
+The stress figure is the worst over five cases of the scan: a power-up ramp, a start-up from discharged bootstrap nodes, full-scale steps, en edges 1 ns from clk edges, and en edges that open gate pulses of 1 to 6 ns at clk edges.
+
+At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so that the SAR has 750 ns to convert. The mode is selected by the clock alone and nothing in the circuit changes. The rows below are the project's own, in signoff/thrumboot.toml, from the same run on the same netlists, each bench a plain deck with the same source impedance, edges and comparator load as its 250 kS/s twin (the stress scan runs as ``tclsh benches/stress.tcl 1m``).
 
 .. list-table::
    :header-rows: 1
@@ -196,15 +198,15 @@ At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so t
      - Source
    * - held error against the input (LSB)
      - at most 1
-     - 0.459
-     - 0.394
-     - 0.548
+     - 0.457
+     - 0.395
+     - 0.543
      - extracted, function_1m bench
    * - SFDR at 61/128 fs, full scale (dBc)
      - at least 68 (80 stretch)
-     - 86.3
-     - 92.2
-     - 88.7
+     - 86.7
+     - 92.3
+     - 88.6
      - extracted, sfdr_1m bench
    * - droop over a 750 ns hold, +FS held, -FS input (mV)
      - at most 1.5 at fast
@@ -214,9 +216,9 @@ At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so t
      - extracted, droop_1m bench
    * - largest device voltage above VDD (mV)
      - at most 50
-     - 37.0
-     - 45.2
-     - 44.5
+     - 34.2
+     - 44.9
+     - 30.7
      - extracted, stress_1m bench
    * - start-up error of the third sample (LSB)
      - at most 1
@@ -226,25 +228,25 @@ At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so t
      - extracted, startup_1m bench
    * - supply power, full-scale sine (uW)
      - at most 1
-     - 0.549
-     - 0.411
-     - 0.812
+     - 0.570
+     - 0.426
+     - 0.836
      - extracted, power_1m bench
    * - power of clkgen, of the core (uW)
      -
-     - 0.307, 0.242
-     - 0.233, 0.178
-     - 0.448, 0.364
+     - 0.327, 0.243
+     - 0.248, 0.178
+     - 0.473, 0.363
      - extracted, power_1m bench
    * - held error after changes between 250 kS/s and 1 MS/s, en toggled at 1 MS/s (LSB)
      - at most 1
-     - 0.499
-     - 0.423
-     - 0.605
+     - 0.497
+     - 0.424
+     - 0.600
      - extracted, rate bench
    * - model SFDR minus transistor SFDR, 128 points (dB)
      - at most 3 at tt
-     - 3.006, not met (signoff/pending)
+     - 2.77
      -
      -
      - model against extracted, model bench
@@ -257,9 +259,9 @@ The extracted 128-point spectrum at tt (``make plots``, sfdr bench) is shown bel
 
 .. image:: spectrum_extracted.png
 
-The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.252 uW) and at slow (45.2 mV). doc/failures.rst records the three attempts for each.
+The project's own targets of 0.2 uW at every corner and 25 mV of device stress are missed at fast (0.258 uW) and at slow (44.9 mV). doc/failures.rst records the three attempts for each.
 
-``make crossings`` ran the shortest bench of each block, the clkgen guard row in signoff/clkgen.toml and the 1 MS/s function and sfdr benches at five crossings of the specification's ranges (runs/crossings.txt), and every row is met there. The record is at commit bfc314b. The tightest figures are a clkgen edge of 0.96 ns with ss devices at 1.08 V and 85 C, a sampling guard of 1.73 ns with ff devices at 1.32 V and -20 C, a gate drive of 0.863 V at ff, 1.08 V and 85 C, 45.2 mV of stress with ss devices and bcs passives, and at 1 MS/s a held error of 0.524 LSB and an SFDR of 85.5 dBc at ff, 1.32 V and -20 C.
+``make crossings`` ran the shortest bench of each block, the clkgen guard row in signoff/clkgen.toml and the 1 MS/s function and sfdr benches at five crossings of the specification's ranges (runs/crossings.txt), and every row is met there. The record is at commit 8c4dfa1, with the stress scan's gate pulses from en near clk edges. The tightest figures are a clkgen edge of 0.95 ns with ss devices at 1.08 V and 85 C, a sampling guard of 1.95 ns with ff devices at 1.32 V and -20 C, a gate drive of 0.863 V at ff, 1.08 V and 85 C, 45.1 mV of stress with ss devices and bcs passives, and at 1 MS/s a held error of 0.522 LSB and an SFDR of 85.3 dBc at ff, 1.32 V and -20 C.
 
 Behavioural model
 -----------------
@@ -283,7 +285,7 @@ Ron is a quartic in v - v_center and the leakage a quadratic in held value and i
 
 where d is the side's level less the other side's and off is the share of the fixture's device that is off. With the device on, u stays near tau_on, and a change of level moves u only in proportion to off, because an on device's drain is held by its load. Turned off, u grows about linearly and the hold node moves as gain ln u, until u settles at tau_off.
 
-The model bench (benches/model.tcl) writes the parameter file at each corner from transient runs of the extracted core and clkgen with the top level's wiring and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine read just after the hold edge, the leakage from 2 us holds at five held values and three inputs, and the recovery from a run of held levels and step excursions in track, fitted by a simplex search on the drift over each hold. The figures below are from the model bench in the same CI run as the performance table. At 1 MS/s the model runs its 128-point record at every corner with the tables of its corner, and the transistors' record runs at tt.
+The model bench (benches/model.tcl) writes the parameter file at each corner from transient runs of the extracted core and clkgen with the top level's wiring and the comparator fixture. Ron comes from 4 mV steps in the middle of track at nine levels with real clocks, C_H from the charge drawn from the source on those steps, the pedestal from a settled DC staircase and a 1/128 fs sine read just after the hold edge, the leakage from 2 us holds at five held values and three inputs, and the recovery from a run of held levels and step excursions in track, fitted by a simplex search on the drift over each hold. The figures below are from the model bench in the same run as the performance table. At 1 MS/s the model runs its 128-point record at every corner with the tables of its corner, and the transistors' record runs at tt.
 
 .. list-table::
    :header-rows: 1
@@ -297,63 +299,63 @@ The model bench (benches/model.tcl) writes the parameter file at each corner fro
      - 1.850
      - 1.533
    * - clk falling to bot falling, t_bot (ns)
-     - 1.68
-     - 2.37
-     - 1.33
+     - 1.82
+     - 2.56
+     - 1.43
    * - Ron per side, bottom switch included, 0.2 to 1.0 V (ohm)
-     - 679.2 to 865.8
-     - 887.9 to 1280.0
-     - 643.9 to 751.3
+     - 680.0 to 867.2
+     - 888.1 to 1280.4
+     - 643.5 to 750.7
    * - pedestal per side, held minus input, over 0.2 to 1.0 V (uV)
-     - 447.2 to 1036.8
-     - 527.9 to 1037.9
-     - 363.0 to 1042.7
+     - 420.6 to 1006.4
+     - 518.9 to 1031.2
+     - 303.7 to 975.4
    * - droop rate span over every held value and input (uV/us)
      - 1.83
      - 0.77
      - 22.4
    * - recovery tau_on, tau_off
-     - 20 ns, 6.33 us
-     - 20 ns, 14.4 us
+     - 20 ns, 6.27 us
+     - 20 ns, 14.2 us
      - 20 ns, 0.50 us
    * - recovery centre, width, coupling
      - -0.237 V, 28.5 mV, 11.2 /V
-     - -0.178 V, 26.4 mV, 13.4 /V
-     - -0.266 V, 38.1 mV, 8.5 /V
+     - -0.178 V, 26.4 mV, 13.3 /V
+     - -0.266 V, 38.0 mV, 8.5 /V
    * - recovery gain, fit rms (uV)
-     - 49.1, 1.12
-     - 34.5, 0.83
-     - 71.4, 0.57
+     - 49.2, 1.11
+     - 34.5, 0.82
+     - 71.3, 0.56
    * - model SFDR, 128 points at 61/128 fs, mid-hold, noise off (dBc)
-     - 88.19
-     - 88.86
-     - 89.29
+     - 88.17
+     - 89.03
+     - 89.59
    * - transistor SFDR, the same record (dBc)
-     - 89.14
-     - 89.53
-     - 89.37
+     - 89.11
+     - 89.72
+     - 89.81
    * - sfdr_delta_db (at most 3)
      - 0.95
-     - 0.67
-     - 0.07
+     - 0.69
+     - 0.22
    * - model SNDR, 4096 points at 1951/4096 fs, noise on (dB)
-     - 76.52
-     - 77.52
-     - 76.18
+     - 76.54
+     - 77.55
+     - 76.22
    * - model SFDR at 1 MS/s, 128 points at 61/128 fs, mid-hold (dBc)
-     - 89.13
-     - 90.40
-     - 87.43
+     - 89.20
+     - 90.60
+     - 87.36
    * - transistor SFDR at 1 MS/s, the same record (dBc)
-     - 86.12
+     - 86.43
      -
      -
    * - sfdr_delta_1m_db (at most 3, own row at tt)
-     - 3.006, not met
+     - 2.77
      -
      -
 
-tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so only tau_off of the two time constants is resolved (doc/failures.rst). After a step of the held difference from 0.8 to -0.8 V at tt the transistors drift by 23.6, 7.7, 4.8, 3.6 and 2.9 uV/us over the next five holds and the model by 24.8, 6.4, 3.4, 2.4 and 1.9 uV/us. With the clock changed to 1 MS/s after that step, while clk is low, the model misses the transistors' drift over the next 17 holds by at most 1.33 uV/us in Icarus, as it does at 250 kS/s (runs/model_sfdr_sources.txt).
+tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so only tau_off of the two time constants is resolved (doc/failures.rst). After a step of the held difference from 0.8 to -0.8 V at tt the transistors drift by 23.6, 7.7, 4.8, 3.6 and 2.9 uV/us over the next five holds and the model by 24.9, 6.3, 3.4, 2.4 and 1.9 uV/us. With the clock changed to 1 MS/s after that step, while clk is low, the model misses the transistors' drift over the next 17 holds by at most 1.34 uV/us in Icarus, as it does at 250 kS/s (runs/model_sfdr_sources.txt).
 
 .. image:: ron.png
 
@@ -361,7 +363,7 @@ tau_on sits at the fit's lower bound, its 20 ns grid step, at every corner, so o
 
 .. image:: droop.png
 
-runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on records at 1/128 fs and 61/128 fs strobed just after the hold edge and in mid-hold, with each new term of the model left out in turn. The static part is the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge. It is a third harmonic near -86.5 dBc at tt and fast, and fifth and seventh harmonics at slow, and the pedestal series carries it. The dynamic part is the recovery during hold. At 61/128 fs every sample flips the sign of the held difference, and by mid-hold the recovery cancels part of the static third harmonic at tt and fast and adds fifth to ninth harmonics, while at slow it lowers the SFDR by about 6 dB. In the model bench of the CI run at commit 4ea5036, without the recovery term the model reads 86.5, 96.4 and 86.6 dBc at tt, slow and fast, and with the pedestal cut after its fourth term 87.7, 90.5 and 89.3 dBc. At 1 MS/s at tt the transistors keep the third harmonic at -86.1 dBc through the hold while the model's recovery lowers it to -89.1 dBc, which is why model_agreement_1m misses (doc/failures.rst).
+runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on records at 1/128 fs and 61/128 fs strobed just after the hold edge and in mid-hold, with each new term of the model left out in turn. The static part is the gate charge of the comparator's input pair, which changes with level and shares charge with the hold node at the sampling edge. It is a third harmonic near -86.5 dBc at tt and fast, and fifth and seventh harmonics at slow, and the pedestal series carries it. The dynamic part is the recovery during hold. At 61/128 fs every sample flips the sign of the held difference, and by mid-hold the recovery cancels part of the static third harmonic at tt and fast and adds fifth to ninth harmonics, while at slow it lowers the SFDR by about 6 dB. In the model bench of the CI run at commit 4ea5036, without the recovery term the model reads 86.5, 96.4 and 86.6 dBc at tt, slow and fast, and with the pedestal cut after its fourth term 87.7, 90.5 and 89.3 dBc. At 1 MS/s at tt the transistors keep the third harmonic at -86.4 dBc through the hold while the model's recovery lowers it to -89.2 dBc by mid-hold, 2.77 dB apart against the 3 dB of model_agreement_1m (doc/failures.rst).
 
 ``make spectrum`` runs the model bench at tt and prints the DFT of the model's 4096-point record with kT/C noise.
 
@@ -370,7 +372,7 @@ runs/model_sfdr_sources.txt separates what sets the transistors' SFDR, on record
 Planted faults
 --------------
 
-Four faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug. The figures are from the same CI run, at commit 4ea5036.
+Four faults are planted in copies of the project by ``signoff run``. Each is a patch under tests/faults whose first lines say that it is a deliberate test bug. The figures are from the same run, at commit 8c4dfa1.
 
 .. list-table::
    :header-rows: 1
@@ -380,10 +382,10 @@ Four faults are planted in copies of the project by ``signoff run``. Each is a p
      - Effect
    * - late_bot: bot is driven by the late phase, so the main switch opens before the lower plates float, in the schematic and the layout script (signoff/clkgen.toml)
      - clkgen_sampling_order
-     - bot falls 0.07, 0.10 and 0.07 ns after trk at tt, slow and fast
+     - bot falls 0.11, 0.15 and 0.09 ns after trk at tt, slow and fast
    * - short_input: xinput at minimum length in the schematic and the layout script, so the gate rises within a few nanoseconds of the track edge
      - stress, at slow
-     - 134.4 mV over vdd at slow (37.0 and 44.5 mV at tt and fast)
+     - 134.3 mV over vdd at slow (34.2 and 37.8 mV at tt and fast)
    * - no_protection: the gate pull-down's protection device removed, its drain joined to its source, in the schematic and the layout script
      - function (not stress, listed in signoff/pending)
      - the clamp on mid then holds the gate at vdd, so the switch is never boosted: 110.5, 236.1 and 3.7 LSB of held error at tt, slow and fast
@@ -420,7 +422,7 @@ Layout
 
 .. image:: macro_layout.png
 
-The thrumboot macro is 190.42 um by 70.52 um (13421 um2 of layout, from the LVS run of ``signoff run signoff/macro.toml``). layout/thrumboot.tcl places the drawn core and clkgen, routes trk, bot, the supplies and the pins, and writes build/layout/thrumboot.gds and the LEF abstract build/layout/thrumboot.lef with Magic, every pin on its own net's metal and all other metal as obstruction, with a Metal5 obstruction over the lower plates of the hold capacitors. layout/render.py renders the image from the built GDS. The core sits at the top with clkgen 3 um below it, so bot rises straight from clkgen into the core on Metal2. trk leaves the core at its left end, runs down a Metal2 spine and along the gap into clkgen, with a vss shield 1 um beside it on the array's side. The inputs leave the core straight up on Metal4 and the hold nodes on TopMetal2, so the analog pins are on the top edge, above their own side of the array, and the supplies, clk and en are on the bottom edge. Positions are measured from the macro's lower-left corner, which is the LEF origin.
+The thrumboot macro is 190.42 um by 72.32 um (13764 um2 of layout, from the LVS run of ``signoff run signoff/macro.toml``). layout/thrumboot.tcl places the drawn core and clkgen, routes trk, bot, the supplies and the pins, and writes build/layout/thrumboot.gds and the LEF abstract build/layout/thrumboot.lef with Magic, every pin on its own net's metal and all other metal as obstruction, with a Metal5 obstruction over the lower plates of the hold capacitors. layout/render.py renders the image from the built GDS. The core sits at the top with clkgen 3 um below it, so bot rises straight from clkgen into the core on Metal2. trk leaves the core at its left end, runs down a Metal2 spine and along the gap into clkgen, with a vss shield 1 um beside it on the array's side. The inputs leave the core straight up on Metal4 and the hold nodes on TopMetal2, so the analog pins are on the top edge, above their own side of the array, and the supplies, clk and en are on the bottom edge. Positions are measured from the macro's lower-left corner, which is the LEF origin.
 
 .. list-table::
    :header-rows: 1
@@ -444,12 +446,12 @@ The thrumboot macro is 190.42 um by 70.52 um (13421 um2 of layout, from the LVS 
      - input
      - Metal2
      - bottom
-     - 69.56 to 69.86
+     - 72.08 to 72.38
    * - en
      - input
      - Metal2
      - bottom
-     - 75.56 to 75.86
+     - 78.08 to 78.38
    * - inp
      - input
      - Metal4
@@ -485,8 +487,8 @@ The thrumboot macro is 190.42 um by 70.52 um (13421 um2 of layout, from the LVS 
      - outp
      - outn
    * - top-level wiring (fF)
-     - 6.01
-     - 0.25
+     - 6.47
+     - 0.24
      - 0.16
      - 0.59
      - 1.94
@@ -499,9 +501,9 @@ outn carries 0.4 fF more than outp because the core's outn pin sits 5 um lower, 
 
 The sampling core is 184.2 um by 50.1 um (9237 um2). layout/core.tcl draws it in Magic from the kit's device generators. The eight 0.4 pF hold-capacitor units sit in the centre as P N P N over N P N P, so that a left-right mirror maps every P unit onto an N unit. The bootswitch is drawn once and placed mirrored on each side, with C_B on its outer side and a vss shield on Metal5 and TopMetal1 between it and the array. Extraction is capacitance only. The coupling from the switch nets that fall after cut-off is 0.008 fF onto each hold node, against a budget of 0.3 fF.
 
-clkgen is 40.6 um by 15.2 um (617 um2), drawn by layout/clkgen.tcl from the kit's generators as two row pairs of gates on Metal1 to Metal3, with the trk and bot pins on its top edge, clk and en on its bottom edge and the supplies at its left. The track request sits at the right end under the bot driver, so that bot rises straight from its driver, with 3.7 fF of wiring inside the cell, and trk carries 11.7 fF. Channel columns stand 0.75 um from the gate columns, because at minimum space their coupling kicked the gate nodes past the rails (doc/failures.rst). The layout scripts share their small drawing helpers and their spacing check in layout/draw.tcl. The kit's DRC deck reports no error on any of the three cells, and LVS matches each.
+clkgen is 42.3 um by 17.0 um (718 um2), drawn by layout/clkgen.tcl from the kit's generators as two row pairs of gates on Metal1 to Metal3, with the trk and bot pins on its top edge, clk and en on its bottom edge and the supplies at its left. The track request sits at the right end under the bot driver, so that bot rises straight from its driver, with 4.6 fF of wiring inside the cell, and trk carries 10.8 fF. gate runs the length of the lower row pair to the track request above a vss shield track, and gaten runs below one in the upper channel, because without them their edges kicked reqn, trk and d2a past the rails. Channel columns stand 0.75 um from the gate columns, because at minimum space their coupling kicked the gate nodes past the rails (doc/failures.rst). The layout scripts share their small drawing helpers and their spacing check in layout/draw.tcl. The kit's DRC deck reports no error on any of the three cells, and LVS matches each.
 
-layout/rules.py measures two of the kit's rules on each built cell, and ``make test`` prints its figures. LU.b requires every part of an N+ area outside a well to lie within 20 um of a substrate tie. The wide-metal rules require 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. The figures below are from the CI run at commit 4ea5036.
+layout/rules.py measures two of the kit's rules on each built cell, and ``make test`` prints its figures. LU.b requires every part of an N+ area outside a well to lie within 20 um of a substrate tie. The wide-metal rules require 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a parallel run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. The figures below are from ``make rules`` at commit 8c4dfa1.
 
 .. list-table::
    :header-rows: 1
@@ -553,5 +555,4 @@ Open items
 signoff/pending lists what is not met, and CI prints it. ``signoff run signoff/thrumboot.toml`` ends SIGNOFF OPEN on its items.
 
 - The no_protection fault aimed at the stress row, which the slip cannot fail in this design (doc/failures.rst). The same patch is caught by the function row.
-- model_agreement_1m, the model at 1 MS/s against the transistors, 3.006 dB at tt against the project's 3 dB, with its attempts in doc/failures.rst.
-- Targets of the project's own: 0.2 uW at every corner (0.252 uW at fast) and 25 mV of device stress (45.2 mV at slow), each missed after three recorded attempts.
+- Targets of the project's own: 0.2 uW at every corner (0.258 uW at fast) and 25 mV of device stress (44.9 mV at slow), each missed after three recorded attempts.

@@ -186,4 +186,8 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - Serious
      - Breakpoints through every clk and en edge of every transient, from an isolated source.
      - runs/stalls.txt (``make stalls``): the clkgen bench over mismatch at slow and the 90 offset runs on the extracted core, with and without the points, and how far the figures move. The offset and startup rows run through at every corner and left signoff/pending. The points were moved to begin 1 ns before each edge after the sfdr crossing at ff, 1.08 V, 85 C stopped at the start of a clk edge (doc/failures.rst).
-
+   * - R31
+     - en rising just before clk falls, or falling just after it rises, raised trk after gaten: 146.6 mV of stress at slow.
+     - Serious
+     - Request set on gate, bot window on trk_late, gate and gaten shielded.
+     - stress runt case.

@@ -90,6 +90,9 @@ Gate columns coupled to their outputs
 trk rise at a hot, low-supply crossing
    ``make crossings`` at commit 0ab2955 read the slowest clkgen edge at 1.05 ns with ss devices at 1.08 V and 85 C, against the 1 ns row (the corners read 0.73, 0.92 and 0.59 ns). It was trk rising, driven by the 1 um PMOS of xtrkbuf2 into 54 fF (48 fF from the core, 6 fF of top-level wire). At 1.5 um, in the schematic and the layout script, trk rose in 0.73 ns there, but the faster edge kicked botx, the bot window's output, 49 mV over vdd through the trk-gated devices of xbot, and the stress bench read 48.5 mV at fast against 39.8 mV before (CI run at commit f4cae08). At 1.25 um trk rises within the 0.96 ns of its falling edge at that crossing, which is now the slowest edge, and the stress bench reads 36.7, 45.2 and 44.4 mV at tt, slow and fast (``signoff sim``).
 
+Gate pulses from en near a clk edge
+   With en rising 1 to 6 ns before a falling clk edge, or falling 1 to 4 ns after a rising one, the stress bench read 146.6 mV over vdd at slow (``signoff sim`` at commit ab4978d), and 93.8 and 82.0 mV at tt and fast, against 50 mV. Its enable case had placed en only where it never shortens a gate pulse, so the case was added to the scan first. A gate pulse shorter than the sampling delay still lifted gate_late, and the track request, set on gate_late and bot alone, raised trk a few nanoseconds after gaten had returned high. trk's edge then kicked botx past vdd through the trk-gated devices of the bot window and 1.5 fF of trk-to-botx wiring, and gaten's edge kicked d2a through 0.8 fF. Setting the request on gate as well removed the late cases, but a pulse about as long as the sampling delay still raised trk while gaten rose, and the bench read 145.7 mV at slow with that term edited into the extracted netlist. gate routed beside reqn and trk kicked both up to 67 mV past the rails, the bot window with trk's PMOS moved to its output left botx 58 mV below vss at the sampling edge, and track orders that only kept botx off trk left 52 to 118 mV at slow on window and the bot window's inner node. Two of the versions failed the operating point at slow, where the request's low and stack nodes, and the bot gate's inner node, floated together through the hold. The request now sets on gate with the bot device at vss, bot's window is a nand2 of trk_late and gaten with gaten at vss, so that bot falls only once trk has settled, and gate and gaten run beside vss shield tracks. The bench reads 34.3, 44.9 and 30.7 mV at tt, slow and fast, and a copy of the scan with en edges 0.5 to 7 ns from clk edges in 0.25 ns steps, run outside the project, read at most 35.2, 44.5 and 30.4 mV. The sampling guard grew by 0.3 to 0.5 ns, the return guard shrank by 0.4 to 0.6 ns, and t_bot grew by 0.10 to 0.19 ns.
+
 Drawn macro
 -----------
 
@@ -142,7 +145,7 @@ Recovery of the comparator fixture in the model
    Four forms of the fixture's recovery failed before the present one. A linear state with two time constants, driven by a table of the held difference, left 10 of 24 uV rms even when fitted on the 61/128 fs record itself, and fitted on the staircase and droop runs it predicted the slow record worse than no term at all, because the turn-off is fast while the recovery is a slow creep. An asymmetric pair of exponentials with an instant reset left 18 of 24 uV rms. A state of the logarithm of the time since turn-off, fitted on steps made in hold, fitted those steps within 0.34 uV but predicted 93.5 against 89.7 dBc at slow, and steps at seven times inside track still gave 93.6 dBc, because in a record the gate keeps moving after the turn-off and drags the floating drain with it. The model now moves that state with every change of the side's own level (the coupling term), and it is fitted on a run with excursions inside track. It agrees within 0.84, 0.72 and 0.25 dB at tt, slow and fast (runs/model_sfdr_sources.txt). Of the state's two time constants only the off one is resolved: the on one sits at the fit's lower bound of 20 ns at every corner, below which it trades with the centre of the turn-off, and at tt the model's drift from the third hold after a step on is about 1 uV/us short of the transistors'.
 
 Recovery kicked by a device turning on
-   At 1 MS/s the model read 90.29 dBc against 86.26 dBc on the transistors at tt (4.04 dB, model bench), against the 3 dB row. The recovery state's coupling acted on every change of a side's level, also on a rise that turns the fixture's device on, and the state then took about 200 ns to reset, which at 1 MS/s runs into the hold: the model's held value moved by up to 85 uV in the first 120 ns, against 25 uV on the transistors. Two other repairs were tried and not kept. A tau_on fixed at 100, 200 or 400 ns raised the fit's rms to about 12 uV, and the model's SFDR fell to 10 to 20 dBc. A 1 MS/s run added to the recovery fit brought the agreement to 2.2 to 2.7 dB but raised the rms to 2.1 to 2.5 uV and worsened the step tails. The coupling now scales with the share of the device that is off, because an on device's drain is held by its load, and the fit's rms fell at every corner (1.155 to 1.115 uV at tt). The row read 2.83 dB at tt (``signoff sim``, before the trk driver's PMOS grew from 1 um to 1.25 um) and reads 3.006 dB in the CI run at commit 4ea5036, so it stands in signoff/pending: the transistors keep the third harmonic at -86.3 dBc through the 1 MS/s hold, and the model's recovery lowers it to -89.3 dBc, because its drift is deeper and wider than the transistors' while the device is partly on.
+   At 1 MS/s the model read 90.29 dBc against 86.26 dBc on the transistors at tt (4.04 dB, model bench), against the 3 dB row. The recovery state's coupling acted on every change of a side's level, also on a rise that turns the fixture's device on, and the state then took about 200 ns to reset, which at 1 MS/s runs into the hold: the model's held value moved by up to 85 uV in the first 120 ns, against 25 uV on the transistors. Two other repairs were tried and not kept. A tau_on fixed at 100, 200 or 400 ns raised the fit's rms to about 12 uV, and the model's SFDR fell to 10 to 20 dBc. A 1 MS/s run added to the recovery fit brought the agreement to 2.2 to 2.7 dB but raised the rms to 2.1 to 2.5 uV and worsened the step tails. The coupling now scales with the share of the device that is off, because an on device's drain is held by its load, and the fit's rms fell at every corner (1.155 to 1.115 uV at tt). The row read 2.83 dB at tt (``signoff sim``, before the trk driver's PMOS grew from 1 um to 1.25 um) and 3.006 dB in the CI run at commit 4ea5036, when it stood in signoff/pending. The transistors keep the third harmonic through the 1 MS/s hold, and the model's recovery lowers it by mid-hold, because its drift is deeper and wider than the transistors' while the device is partly on. With bot's window on trk_late (gate pulses from en near a clk edge, above) it reads 2.77 dB, -86.4 against -89.2 dBc (``make signoff`` at commit 8c4dfa1).
 
 Recovery fit in the wrong basin at fast
    With the gated coupling, the recovery fit at fast started its simplex from the coarse grid's best point alone and ended at 4.70 uV rms with negative coupling and gain, and the model drifted 2.1 uV/us on the first hold after a step against 14.0 on the transistors. The grid now holds a tau_off of 0.5 us, and the simplex runs from the best three grid points.

@@ -41,13 +41,13 @@ Ports
      - Function
    * - vdd, vss
      - supply
-     - 1.08 to 1.32 V, vss is the substrate
+     - 1.08 to 1.32 V, vss is the substrate. vdd rises from 0 in 1 us or longer, as in the stress bench's power-up case. A ramp of 20 ns drives clkgen's bot delay stage past the stress limit.
    * - clk
      - input
-     - 250 kHz sample clock, high is track, the falling edge samples
+     - 250 kHz sample clock, high is track, the falling edge samples. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit.
    * - en
      - input
-     - high runs, low holds and stops all switching
+     - high runs, low holds and stops all switching. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit.
    * - inp, inn
      - analog input
      - 0.2 to 1.0 V each about 0.6 V, driven through 500 ohm per side
@@ -58,7 +58,7 @@ Ports
 Timing
 ------
 
-clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot and the gated clock are high, and bot can fall only once trk has been high for the bot guard delay, so an en edge close to a clk edge shortens a phase or starts none. The guard times below are measured on the clkgen bench (the extracted clkgen loaded by the extracted core and the top level's wiring) in the run at commit 8c4dfa1, mid-swing to mid-swing, the sampling guard by ``signoff run signoff/clkgen.toml`` and the rest by ``signoff run signoff/thrumboot.toml``. clk falling to bot falling, the aperture delay, is t_bot in the model's tables below.
+clk high is track. At the falling clk edge bot falls first and floats the lower plates, trk falls after the sampling guard and the bootstrapped gates discharge, and bot rises again after the return guard so that the lower plates are grounded for the hold. trk can rise only while bot and the gated clock are high, and bot can fall only once trk has been high for the bot guard delay, so an en edge close to a clk edge shortens a phase or starts none. The guard times below hold for that drive and are measured on the clkgen bench (the extracted clkgen loaded by the extracted core and the top level's wiring) in the run at commit 8c4dfa1, mid-swing to mid-swing, the sampling guard by ``signoff run signoff/clkgen.toml`` and the rest by ``signoff run signoff/thrumboot.toml``. clk falling to bot falling, the aperture delay, is t_bot in the model's tables below.
 
 .. list-table::
    :header-rows: 1

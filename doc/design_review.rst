@@ -191,3 +191,8 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - Serious
      - Request set on gate, bot window on trk_late, gate and gaten shielded.
      - stress runt case.
+   * - R32
+     - Stress figures hold for 2 ns clk and en edges through 1 kohm and a 1 us supply ramp. A standard-cell drive or 20 ns ramp misses the row.
+     - Minor
+     - The port tables state both.
+     - README, doc/datasheet.rst.

@@ -29,9 +29,9 @@ The blocks are hand-written SPICE on the sg13_lv devices and cap_cmim of the PDK
 
 | port | function |
 |---|---|
-| vdd, vss | 1.08 to 1.32 V supply, vss is the substrate |
-| clk | 250 kHz, high is track, the falling edge samples |
-| en | high runs, low holds and stops all switching |
+| vdd, vss | 1.08 to 1.32 V supply, vss is the substrate. vdd rises from 0 in 1 us or longer, as in the stress bench's power-up case. A ramp of 20 ns drives clkgen's bot delay stage past the stress limit. |
+| clk | 250 kHz, high is track, the falling edge samples. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit. |
+| en | high runs, low holds and stops all switching. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit. |
 | inp, inn | 0.2 to 1.0 V each about 0.6 V, from 500 ohm per side |
 | outp, outn | hold-capacitor top plates |
 

@@ -642,9 +642,15 @@ proc stress::cases {rate discharged} {
 
 # pwl text of en from a start level and its edges, each a start time and the
 # new level, with 2 ns ramps
+# times are written with five digits, so an edge that they would move fails
 proc stress::enable_source {level edges} {
     set text "pwl(0 $level"
     foreach {time next} $edges {
+        foreach point [list $time [expr {$time + 2e-9}]] {
+            if {abs([format %.4e $point] - $point) > 1e-15} {
+                error "en edge at $point s does not fit the pwl's five digits"
+            }
+        }
         append text [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
         set level $next
     }

@@ -833,6 +833,14 @@ test stress-10.11 {the runt case starts with en high and holds each level betwee
     list [lrange [dict get $setup edges] 0 2] [string range [dict get $setup enable] 0 70] [dict get $setup stop]
 } -result {{0.101e-6 2.099e-6 4.102e-6} {pwl(0 {vdd} 1.0100e-07 {vdd} 1.0300e-07 0 2.0990e-06 0 2.1010e-06 {vdd}} 23u}
 
+test stress-10.12 {an en edge that five digits would move fails} -body {
+    stress::enable_source "{vdd}" {12.1035e-6 0}
+} -returnCodes error -result {en edge at 12.1035e-6 s does not fit the pwl's five digits}
+
+test stress-10.13 {en edges on whole nanoseconds are written as given} -body {
+    stress::enable_source 0 {22.094e-6 {{vdd}}}
+} -result {pwl(0 0 2.2094e-05 0 2.2096e-05 {vdd})}
+
 test stress-10.5 {en edge points follow the en edges of the 1 MS/s enable case} -body {
     set setup [dict get [stress::cases 1m {}] enable]
     list [dict get $setup edges] [dict get $setup enable]

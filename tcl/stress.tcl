@@ -630,11 +630,10 @@ proc stress::cases {rate discharged} {
         inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop steps] start {}]
 
     # en falls 1 ns before and after a falling clk edge, rises 1 ns after and before a rising one
-    # in the runt case, en rises shortly before clk falls and falls shortly after it rises
     foreach name {enable runt} {
         set edges [dict get $timing $name]
         dict set cases $name [dict create \
-            supply "{vdd}" enable [enable_source "{vdd}" $edges] edges [dict keys $edges] \
+            supply "{vdd}" enable [enable_source "{vdd}" $edges] edges [lmap {time next} $edges {set time}] \
             inp $swap_p inn $swap_n ic $held nodeset $phases stop [dict get $stop $name] start {}]
     }
     return $cases
@@ -646,12 +645,13 @@ proc stress::cases {rate discharged} {
 proc stress::enable_source {level edges} {
     set text "pwl(0 $level"
     foreach {time next} $edges {
-        foreach point [list $time [expr {$time + 2e-9}]] {
+        set end [expr {$time + 2e-9}]
+        foreach point [list $time $end] {
             if {abs([format %.4e $point] - $point) > 1e-15} {
                 error "en edge at $point s does not fit the pwl's five digits"
             }
         }
-        append text [format " %.4e %s %.4e %s" $time $level [expr {$time + 2e-9}] $next]
+        append text [format " %.4e %s %.4e %s" $time $level $end $next]
         set level $next
     }
     return "$text)"

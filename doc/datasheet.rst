@@ -50,7 +50,7 @@ Ports
      - high runs, low holds and stops all switching. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit.
    * - inp, inn
      - analog input
-     - 0.2 to 1.0 V each about 0.6 V, driven through 500 ohm per side
+     - 0.2 to 1.0 V each about 0.6 V, driven through 500 ohm per side. Full-scale steps are applied while clk is low, as in the stress scan. A step of a few nanoseconds in mid-track drives the main switch's gate-source voltage past the specification's stress limit, because the gate follows a falling input only through xinput.
    * - outp, outn
      - analog output
      - top plates of the hold capacitors, loaded by the comparator
@@ -183,7 +183,7 @@ The rows below come from ``signoff run signoff/thrumboot.toml``, run by ``make s
      - 0.178
      - schematic with extracted wire loads, bootswitch bench
 
-The stress figure is the worst over five cases of the scan: a power-up ramp, a start-up from discharged bootstrap nodes, full-scale steps, en edges 1 ns from clk edges, and en edges that open gate pulses of 1 to 6 ns at clk edges.
+The stress figure is the worst over five cases of the scan: a power-up ramp, a start-up from discharged bootstrap nodes, full-scale steps in mid-hold, en edges 1 ns from clk edges, and en edges that open gate pulses of 1 to 6 ns at clk edges.
 
 At 1 MS/s clk runs at 1 MHz with 250 ns high (track) and 750 ns low (hold), so that the SAR has 750 ns to convert. The mode is selected by the clock alone and nothing in the circuit changes. The rows below are the project's own, in signoff/thrumboot.toml, from the same run on the same netlists, each bench a plain deck with the same source impedance, edges and comparator load as its 250 kS/s twin (the stress scan runs as ``tclsh benches/stress.tcl 1m``).
 

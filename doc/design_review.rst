@@ -196,3 +196,8 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - Minor
      - The port tables state both.
      - README, doc/datasheet.rst.
+   * - R33
+     - Full-scale steps were listed among the stress cases without saying that the scan applies them in hold. A fast step in mid-track misses the row.
+     - Minor
+     - Port tables: steps while clk is low.
+     - README, doc/datasheet.rst.

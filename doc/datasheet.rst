@@ -50,7 +50,7 @@ Ports
      - high runs, low holds and stops all switching. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit.
    * - inp, inn
      - analog input
-     - 0.2 to 1.0 V each about 0.6 V, driven through 500 ohm per side. Full-scale steps are applied while clk is low, as in the stress scan. A step of a few nanoseconds in mid-track drives the main switch's gate-source voltage past the specification's stress limit, because the gate follows a falling input only through xinput.
+     - 0.2 to 1.0 V each about 0.6 V, driven through 500 ohm per side. Full-scale steps are applied in hold, after bot has returned the lower plates to ground (t_bot and the two guard intervals after clk falls) and before clk rises, as in the stress scan. A step of a few nanoseconds in track, or in the first nanoseconds after clk falls while the bootstrapped gates are still high, drives the main switch's gate-source voltage past the specification's stress limit, because the gate follows a falling input only through xinput.
    * - outp, outn
      - analog output
      - top plates of the hold capacitors, loaded by the comparator

@@ -197,7 +197,7 @@ The signed-off core was then measured on a fresh clone and by runs of its benche
      - The port tables state both.
      - README, doc/datasheet.rst.
    * - R33
-     - Full-scale steps were listed among the stress cases without saying that the scan applies them in hold. A fast step in mid-track misses the row.
+     - Full-scale steps were listed as stress cases without saying when the scan applies them. A fast step in track, or before bot returns after clk falls, misses the row.
      - Minor
-     - Port tables: steps while clk is low.
+     - Port tables: steps in hold, after bot returns.
      - README, doc/datasheet.rst.

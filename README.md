@@ -32,7 +32,7 @@ The blocks are hand-written SPICE on the sg13_lv devices and cap_cmim of the PDK
 | vdd, vss | 1.08 to 1.32 V supply, vss is the substrate. vdd rises from 0 in 1 us or longer, as in the stress bench's power-up case. A ramp of 20 ns drives clkgen's bot delay stage past the stress limit. |
 | clk | 250 kHz, high is track, the falling edge samples. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit. |
 | en | high runs, low holds and stops all switching. Driven with edges of 2 ns or slower, as through 1 kohm from a 2 ns source in every bench. Sharper edges, such as a standard-cell output's, drive gaten, the output of clkgen's input gate, past the specification's stress limit. |
-| inp, inn | 0.2 to 1.0 V each about 0.6 V, from 500 ohm per side. Full-scale steps are applied while clk is low, as in the stress scan. A step of a few nanoseconds in mid-track drives the main switch's gate-source voltage past the specification's stress limit, because the gate follows a falling input only through xinput. |
+| inp, inn | 0.2 to 1.0 V each about 0.6 V, from 500 ohm per side. Full-scale steps are applied in hold, after bot has returned the lower plates to ground and before clk rises, as in the stress scan. A step of a few nanoseconds in track, or in the first nanoseconds after clk falls while the bootstrapped gates are still high, drives the main switch's gate-source voltage past the specification's stress limit, because the gate follows a falling input only through xinput. |
 | outp, outn | hold-capacitor top plates |
 
 At the falling clk edge bot falls first and floats the lower plates, which freezes the charge on each hold capacitor. About 3 ns later trk falls and the bootstrapped gates discharge, then bot returns the lower plates to ground for the hold. trk can rise only while bot and the gated clock are high, and bot can fall only once trk has been high for the bot guard delay, so an en edge close to a clk edge shortens a phase or starts none. clkgen makes no inverse of trk: the bootswitch's hold-side devices wait on two local inverses, a fast one that opens the gate pull-down and a slow one that holds the lower plate of C_B at ground until the gate has risen. The reasons are in doc/failures.rst.
